@@ -1,0 +1,52 @@
+# ==============================================================================
+# Makefile   Build, simulate and test the Aveloq macro
+# ==============================================================================
+
+CONFIG  := signoff/aveloq.toml
+CORNER  ?= tt
+VDD     ?=
+TEMP    ?=
+AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
+SIM     := signoff sim $(CONFIG)
+
+.PHONY: all rtl bench trim pushing span loop bias test signoff layout lvs pex model clean
+
+all: rtl
+
+# ------------------------------------------------------------------ logic
+rtl: build/rtl/aveloq_trim.vvp
+
+build/rtl/aveloq_trim.vvp: rtl/aveloq_trim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s aveloq_trim -o $@ $<
+
+# ------------------------------------------------------------------ benches
+bench: rtl
+	$(SIM) macro --corner $(CORNER) $(AT)
+
+trim: rtl
+	$(SIM) trim --corner $(CORNER) $(AT)
+
+pushing: rtl
+	$(SIM) pushing --corner $(CORNER)
+
+span loop bias: rtl
+	$(SIM) $@ --corner $(CORNER) $(AT)
+
+# ------------------------------------------------------------------ tests
+test: rtl
+	tclsh tests/all.tcl
+	bash tests/logic/run.sh
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------ later work
+layout lvs pex:
+	@echo "make $@: the core is not drawn yet (pending row aveloq:layout)" >&2; exit 1
+
+model:
+	@echo "make model: the Verilog-A model is not built yet (pending row aveloq:spec:model_agreement)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* ==============================================================================
+* fixture.spice   Testbench sources and loads around the macro
+* ==============================================================================
+
+* ------------------------------------------------------------------ VCTRL
+* VTUNE below VDD through the PLL's loop-filter RC, which is returned to VDD
+.subckt vctrl_filter VDD VSS VCTRL
+vtune   VDD    VSET {vtune}
+xrf     VSET   VCTRL VSS sky130_fd_pr__res_high_po w=0.35 l=10.8
+xcf     VCTRL  VDD       sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.ends vctrl_filter
+
+* ------------------------------------------------------------------ trim code
+* static code from the parameter code, at the supply's level
+.subckt trim_code VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+vt4 TRIM4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
+vt3 TRIM3 VSS {vdd*(floor(code/8)  - 2*floor(code/16))}
+vt2 TRIM2 VSS {vdd*(floor(code/4)  - 2*floor(code/8))}
+vt1 TRIM1 VSS {vdd*(floor(code/2)  - 2*floor(code/4))}
+vt0 TRIM0 VSS {vdd*(code - 2*floor(code/2))}
+.ends trim_code
+
+* ------------------------------------------------------------------ LO loads
+* mixer switch gates on each output, and the divider's clock buffer on I with
+* its equal dummy on Q
+.subckt lo_load VDD VSS I Q
+cmixi   I VSS 100f
+cmixq   Q VSS 100f
+xclki   I VSS VSS VDD VDD clki sky130_fd_sc_hd__clkbuf_1
+xclkq   Q VSS VSS VDD VDD clkq sky130_fd_sc_hd__clkbuf_1
+cwclki  clki VSS 3f
+cwclkq  clkq VSS 3f
+.ends lo_load
