@@ -17,17 +17,23 @@ proc write_file {path text} {
     close $channel
 }
 
-# One ngspice run in the run folder. A run that reports an error is fatal.
+# One ngspice run, started in the run folder so that relative paths resolve
+# there. Any error or failed measure in its log is fatal.
 proc simulate {name deck} {
     global folder
     write_file [file join $folder $name.sp] $deck
     set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b [file join $folder $name.sp] >& $log} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp >& $log} message]
+    cd $here
+    if {$failed} {
         error "ngspice run $name failed: $message (see $log)"
     }
     set text [read [set channel [open $log]]][close $channel]
+    set fatal {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|[Mm]ismatched|failed!}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small} $line]} {
+        if {[regexp $fatal $line]} {
             error "ngspice run $name: $line (see $log)"
         }
     }
@@ -91,7 +97,6 @@ set search [join [list \
     "set wr_singlescale" \
     "set wr_vecnames" \
     "wrdata search.txt v(i) v(done) v(error)" \
-    "meas tran done_at when v(done)=[expr {$vdd / 2}] rise=1" \
     "foreach bit code4 code3 code2 code1 code0 count7 count6 count5 count4 count3 count2 count1 count0" \
     "  meas tran final_\$bit find v(\$bit) at=[expr {$stop - 10e-9}]" \
     "end" \

@@ -1,0 +1,15 @@
+VBP reference loop unstable
+===========================
+
+**Seen.** The loop testbench found the VBP loop crossing unity gain between
+0.7 and 2.5 GHz with more than 250 degrees of lag.
+
+**Cause.** The amplifier output VG drives only the gates of the reference
+NMOS, so the loop had no dominant pole, and the second pole at the
+reference node NA (83 kohm) lies near 100 MHz. A Miller capacitor from VG to
+NA was tried and dropped, because it forms an inner loop that the opened
+outer loop no longer measures.
+
+**Fix.** A 1.8 pF MIM from VG to ground and a quarter of the tail current in
+the VBP amplifier. The phase margin is then 66 degrees or more at every
+corner, code and VTUNE of the replica_pm row.

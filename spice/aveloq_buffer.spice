@@ -1,0 +1,80 @@
+* ==============================================================================
+* aveloq_buffer.spice   Differential-to-CMOS quadrature output buffer
+* ==============================================================================
+
+.subckt aveloq_buffer VDD VSS INP INN VBN EN ENB OUT
+
+* ------------------------------------------------------------------------------
+* Tail bias and enable
+* ------------------------------------------------------------------------------
+* With VBN near 1 V the nfet pass device is off at ss, 1.62 V and 0 C. The
+* pfet carries the bias there, with about 80 kohm.
+XPASS_N   BIAS  EN    VBN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
+XPASS_P   BIAS  ENB   VBN   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
+XGROUND   BIAS  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ only discharges gates
+XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 56 uA
+XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 56 uA
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+XINP      LOADP INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.25 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ offset against input capacitance
+XINN      LOADN INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.25 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ offset against input capacitance
+XLOADP    LOADP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small node, fast mirror
+XLOADN    LOADN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small node, fast mirror
+XOFFP     LOADP EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
+XOFFN     LOADN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
+
+* ------------------------------------------------------------------------------
+* Single-ended conversion
+* ------------------------------------------------------------------------------
+* Each reference sinks half the tail current. A conversion node therefore
+* changes state when its side of the pair carries half the tail, which
+* happens at the input crossing.
+XUPP      CONVP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
+XUPN      CONVN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
+XREFP     CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one VBN unit, half the tail
+XREFN     CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one VBN unit, half the tail
+XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
+XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
+
+* ------------------------------------------------------------------------------
+* First inverters and latch
+* ------------------------------------------------------------------------------
+* The weak latch pulls the complementary edges together, which averages out
+* the rise and fall skew of the conversion nodes.
+XLATCHP_N LATCHP CONVN VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ twice minimum for threshold match
+XLATCHP_P LATCHP CONVN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18  $ threshold near VDD/2
+XLATCHN_N LATCHN CONVP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ twice minimum for threshold match
+XLATCHN_P LATCHN CONVP VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18  $ threshold near VDD/2
+XKEEPP_N  LATCHP LATCHN VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ half the first inverter
+XKEEPP_P  LATCHP LATCHN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ half the first inverter
+XKEEPN_N  LATCHN LATCHP VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ half the first inverter
+XKEEPN_P  LATCHN LATCHP VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ half the first inverter
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+* TWIN has no load of its own. It gives LATCHN the same load as LATCHP.
+XOUTB_N   OUTB  LATCHP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78  $ fanout near 4 into the driver
+XOUTB_P   OUTB  LATCHP VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ fanout near 4 into the driver
+XTWIN_N   TWIN  LATCHN VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78  $ copy of XOUTB_N
+XTWIN_P   TWIN  LATCHN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.6  l=0.15 ad=0.464 as=0.464 pd=3.78  ps=3.78  $ copy of XOUTB_P
+XOUT_N    OUT   OUTB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38  $ 100 fF within the current limit
+XOUT_P    OUT   OUTB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ equal rise and fall delay at tt
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+CBIAS     BIAS   VSS 1f  $ wire
+CTAIL     TAIL   VSS 1f  $ wire
+CLOADP    LOADP  VSS 1f  $ wire
+CLOADN    LOADN  VSS 1f  $ wire
+CCONVP    CONVP  VSS 1f  $ wire
+CCONVN    CONVN  VSS 1f  $ wire
+CLATCHP   LATCHP VSS 1f  $ wire
+CLATCHN   LATCHN VSS 1f  $ wire
+COUTB     OUTB   VSS 2f  $ wire
+CTWIN     TWIN   VSS 2f  $ wire
+
+.ends aveloq_buffer
