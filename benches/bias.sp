@@ -20,9 +20,10 @@ xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i ib q qb vbn enb aveloq_co
 .control
 run
 let rn_error = v(xdut.xbias.rn) - v(vctrl)
+let na_error = v(xdut.xbias.na) - v(vctrl)
 set wr_singlescale
 set wr_vecnames
-wrdata bias.txt rn_error v(vbn)
+wrdata bias.txt rn_error na_error v(vbn)
 .endc
 
 .end

@@ -8,11 +8,21 @@ set wave [run_wave bias.txt]
 set ramp 100e-9
 set end  [lindex [measure::scale $wave] end]
 
-# Settled means the replica low level holds VCTRL within 20 mV. A loop that
-# never gets there reports the whole record after the ramp, a lower bound that
-# still fails the limit.
-if {[catch {measure::settling_time $wave rn_error $ramp 0.02 0.0} settled]} {
-    puts "note: the replica loop did not settle within the record ($settled)"
-    set settled $end
+# Each loop must end up holding its node at VCTRL (the replica low level RN
+# and the reference node NA, within 50 mV), and is settled once its error stays
+# within 10 mV of that final value. A loop that never holds, or never settles
+# within the record, reports the whole record after the ramp: a lower bound
+# that still fails the limit.
+set settled {}
+foreach error {rn_error na_error} {
+    set final [lindex [measure::column $wave $error] end]
+    if {abs($final) > 0.05} {
+        puts "note: $error ends at $final V, so that loop does not hold"
+        set time $end
+    } elseif {[catch {measure::settling_time $wave $error $ramp 0.01} time]} {
+        puts "note: $error did not settle within the record ($time)"
+        set time $end
+    }
+    lappend settled $time
 }
-measure::print settle_ns [expr {($settled - $ramp) * 1e9}]
+measure::print settle_ns [expr {([tcl::mathfunc::max {*}$settled] - $ramp) * 1e9}]

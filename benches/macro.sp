@@ -16,13 +16,16 @@ ren     ensrc  en 50
 xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq
 xload   vdd 0 i q lo_load
 
-.tran 20p 1u
+.tran 50p 700n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata macro.txt v(i) v(q) v(en)
+meas tran supply_a avg i(vdd) from=400n to=700n
+let idd_ma = -supply_a*1e3
+print idd_ma
 .endc
 
 .end

@@ -18,8 +18,8 @@ foreach output {v(i) v(q)} {
 measure::print startup_ns [expr {([tcl::mathfunc::max {*}$ready] - $enable) * 1e9}]
 
 # steady state over the last 300 ns
-set from 0.7e-6
-set to   1.0e-6
+set from 0.4e-6
+set to   0.7e-6
 measure::print duty_pct [measure::duty $wave v(i) $from $to [expr {$vdd / 2}]]
 measure::print duty_pct [measure::duty $wave v(q) $from $to [expr {$vdd / 2}]]
 measure::print phase_deg [measure::phase_error $wave v(i) v(q) $from $to [expr {$vdd / 2}]]

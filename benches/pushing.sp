@@ -15,7 +15,7 @@ xvctrl  vdd 0 vctrl vctrl_filter
 xdut    vdd 0 vctrl en vdd 0 0 0 0 i q aveloq
 xload   vdd 0 i q lo_load
 
-.tran 20p 1.6u
+.tran 50p 1.6u
 
 .control
 run

@@ -10,14 +10,15 @@ xvctrl  vdd 0 vctrl vctrl_filter
 ven     ensrc  0 pulse(0 {vdd} 10n 100p 100p 1 2)
 ren     ensrc  en 50
 
-* every bit steps from 0 to 1 at 450 ns, through 50 ohm
-vcode   codesrc 0 pwl(0 0 450n 0 450.1n {vdd})
+* every bit steps from 0 to 1 at 700 ns, through 50 ohm, once the VBP loop has
+* settled
+vcode   codesrc 0 pwl(0 0 700n 0 700.1n {vdd})
 rcode   codesrc code31 50
 
 xdut    vdd 0 vctrl en code31 code31 code31 code31 code31 i q aveloq
 xload   vdd 0 i q lo_load
 
-.tran 20p 900n
+.tran 50p 1u
 
 .control
 run

@@ -129,6 +129,7 @@ measure::print trim_freq_mhz [expr {$trimmed / 1e6}]
 measure::print error_pct [expr {($trimmed - $target) / $target * 100}]
 
 # ------------------------------------------------------------------ tuning points
+# Each point runs 0.8 us, because the VBP loop needs up to 0.5 us after enable.
 set tuned {}
 foreach vtune {0.8 1.0 1.2} {
     set name tune_[string map {. p} $vtune]
@@ -143,17 +144,17 @@ foreach vtune {0.8 1.0 1.2} {
         "ren     ensrc en 50" \
         "xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq" \
         "xload   vdd 0 i q lo_load" \
-        ".tran 20p 400n" \
+        ".tran 50p 800n" \
         ".control" \
         "run" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "wrdata $name.txt v(i)" \
-        "meas tran supply avg i(vdd) from=250n to=400n" \
+        "meas tran supply avg i(vdd) from=550n to=800n" \
         ".endc" \
         ".end"] \n]
     set text [simulate $name $deck]
-    set frequency [measure::frequency [run_wave $name.txt] v(i) 250e-9 400e-9 [expr {$vdd / 2}]]
+    set frequency [measure::frequency [run_wave $name.txt] v(i) 550e-9 800e-9 [expr {$vdd / 2}]]
     measure::print f_[string map {. p} $vtune]_mhz [expr {$frequency / 1e6}]
     lappend tuned $frequency
     if {$vtune == 1.0} {

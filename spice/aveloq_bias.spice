@@ -30,12 +30,9 @@ xrbt    RN    VBP  VDD   VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
 + ad=1.41 as=1.41 pd=10.3 ps=10.3
 
 * replica slices, weighted as in the cell
-xs01    VDD  VDD  S01  GD0 GT0 aveloq_slice
-xs02    VDD  S01  S02  GD0 GT0 aveloq_slice
-xs03    VDD  S02  S03  GD0 GT0 aveloq_slice
-xs04    VDD  S03  RN   GD0 GT0 aveloq_slice
-xs11    VDD  VDD  S11  GD1 GT1 aveloq_slice
-xs12    VDD  S11  RN   GD1 GT1 aveloq_slice
+xs01    VDD  VDD  RN   VDD GT0 aveloq_slice
+xs11    VDD  VDD  RN   VDD GT1 aveloq_slice
+xs12    VDD  VDD  RN   VDD GT1 aveloq_slice
 xs21    VDD  VDD  RN   GD2 GT2 aveloq_slice
 xs31    VDD  VDD  RN   GD3 GT3 aveloq_slice
 xs32    VDD  VDD  RN   GD3 GT3 aveloq_slice
@@ -45,12 +42,6 @@ xs43    VDD  VDD  RN   GD4 GT4 aveloq_slice
 xs44    VDD  VDD  RN   GD4 GT4 aveloq_slice
 
 * replica gate switches
-xgd0n   RN  T0  GD0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0p   RN  TB0 GD0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0u   VDD T0  GD0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1n   RN  T1  GD1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1p   RN  TB1 GD1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1u   VDD T1  GD1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2n   RN  T2  GD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2p   RN  TB2 GD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2u   VDD T2  GD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -80,8 +71,9 @@ xgt4u   VDD T4  GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * self-biased from VBN, with a floor mirrored from the res_high_po reference
 xmpb    VBPA VBPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnbn   VBPA VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a twentieth of a ring tail, with the tail's length so that it tracks it
+xmnbn   VBPA VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmnbr   VBPA VGR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -112,9 +104,8 @@ xmpref  VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------ VBP amplifier
-* a quarter of the VBN amplifier's tail, for a lower gain-bandwidth
-xa2t    A2S  VBPA VDD  VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xa2t    A2S  VBPA VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xa2m1   A2D  NA    A2S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xa2m2   VG   VCTRL A2S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
@@ -140,7 +131,7 @@ xmps    REL  VBN   RN  RN  sky130_fd_pr__pfet_01v8 w=40 l=0.15
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmns    VBPA REL   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsu    REL  VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=430
+xrsu    REL  VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=1075
 
 * ------------------------------------------------------------------ enable
 xenvbn  VBN  ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -167,8 +158,6 @@ cwa2s   A2S   VSS 1f
 cwa2d   A2D   VSS 1f
 cwna    NA    VSS 2f
 cwnr1   NR1   VSS 1f
-cwgd0   GD0   VSS 1f
-cwgd1   GD1   VSS 1f
 cwgd2   GD2   VSS 1f
 cwgd3   GD3   VSS 1f
 cwgd4   GD4   VSS 1f

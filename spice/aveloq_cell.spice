@@ -43,14 +43,12 @@ xbtn    OUTN VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
 + ad=1.41 as=1.41 pd=10.3 ps=10.3
 
 * ------------------------------------------------------------------ trim slices, OUTP side
-* bit 0: four units in series
-xs0p1   VDD  VDD  S0P1 GD0P GT0 aveloq_slice
-xs0p2   VDD  S0P1 S0P2 GD0P GT0 aveloq_slice
-xs0p3   VDD  S0P2 S0P3 GD0P GT0 aveloq_slice
-xs0p4   VDD  S0P3 OUTP GD0P GT0 aveloq_slice
-* bit 1: two units in series
-xs1p1   VDD  VDD  S1P1 GD1P GT1 aveloq_slice
-xs1p2   VDD  S1P1 OUTP GD1P GT1 aveloq_slice
+* bits 0 and 1: the tuning devices of one and two units, with their diodes
+* held off, because a stacked diode loads the output with more gate than it
+* adds conductance
+xs0p1   VDD  VDD  OUTP VDD  GT0 aveloq_slice
+xs1p1   VDD  VDD  OUTP VDD  GT1 aveloq_slice
+xs1p2   VDD  VDD  OUTP VDD  GT1 aveloq_slice
 * bit 2: one unit
 xs2p1   VDD  VDD  OUTP GD2P GT2 aveloq_slice
 * bit 3: two units
@@ -63,12 +61,9 @@ xs4p3   VDD  VDD  OUTP GD4P GT4 aveloq_slice
 xs4p4   VDD  VDD  OUTP GD4P GT4 aveloq_slice
 
 * ------------------------------------------------------------------ trim slices, OUTN side
-xs0n1   VDD  VDD  S0N1 GD0N GT0 aveloq_slice
-xs0n2   VDD  S0N1 S0N2 GD0N GT0 aveloq_slice
-xs0n3   VDD  S0N2 S0N3 GD0N GT0 aveloq_slice
-xs0n4   VDD  S0N3 OUTN GD0N GT0 aveloq_slice
-xs1n1   VDD  VDD  S1N1 GD1N GT1 aveloq_slice
-xs1n2   VDD  S1N1 OUTN GD1N GT1 aveloq_slice
+xs0n1   VDD  VDD  OUTN VDD  GT0 aveloq_slice
+xs1n1   VDD  VDD  OUTN VDD  GT1 aveloq_slice
+xs1n2   VDD  VDD  OUTN VDD  GT1 aveloq_slice
 xs2n1   VDD  VDD  OUTN GD2N GT2 aveloq_slice
 xs3n1   VDD  VDD  OUTN GD3N GT3 aveloq_slice
 xs3n2   VDD  VDD  OUTN GD3N GT3 aveloq_slice
@@ -80,12 +75,6 @@ xs4n4   VDD  VDD  OUTN GD4N GT4 aveloq_slice
 * ------------------------------------------------------------------ diode gate switches
 * transmission gate to the output when on, pull-up to VDD when off; minimum size
 * because they only charge gates
-xgd0pn  OUTP T0  GD0P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0pp  OUTP TB0 GD0P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0pu  VDD  T0  GD0P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1pn  OUTP T1  GD1P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1pp  OUTP TB1 GD1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1pu  VDD  T1  GD1P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2pn  OUTP T2  GD2P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2pp  OUTP TB2 GD2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2pu  VDD  T2  GD2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -95,12 +84,6 @@ xgd3pu  VDD  T3  GD3P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xgd4pn  OUTP T4  GD4P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd4pp  OUTP TB4 GD4P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd4pu  VDD  T4  GD4P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0nn  OUTN T0  GD0N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0np  OUTN TB0 GD0N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd0nu  VDD  T0  GD0N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1nn  OUTN T1  GD1N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1np  OUTN TB1 GD1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd1nu  VDD  T1  GD1N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2nn  OUTN T2  GD2N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2np  OUTN TB2 GD2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xgd2nu  VDD  T2  GD2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -132,13 +115,9 @@ xgt4u   VDD  T4  GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 cwop    OUTP VSS 6f
 cwon    OUTN VSS 6f
 cwtail  TAIL VSS 2f
-cwgd0p  GD0P VSS 1f
-cwgd1p  GD1P VSS 1f
 cwgd2p  GD2P VSS 1f
 cwgd3p  GD3P VSS 1f
 cwgd4p  GD4P VSS 1f
-cwgd0n  GD0N VSS 1f
-cwgd1n  GD1N VSS 1f
 cwgd2n  GD2N VSS 1f
 cwgd3n  GD3N VSS 1f
 cwgd4n  GD4N VSS 1f
