@@ -56,11 +56,12 @@ loaded by gate capacitance only.
 ---------------
 
 A slice unit (``aveloq_slice``) is one diode PMOS and one tuning PMOS, each
-0.42 um by 0.15 um. Bit 2 is one unit, bits 3 and 4 are two and four units
-in parallel, and bits 1 and 0 are two and four units in series. A bit is
-switched at its gates: when it is off, its diode gates and tuning gates are
-pulled to VDD, so no switch carries load current. The base load is 11.6
-units, so codes 0 to 31 span 1.67:1 in load conductance.
+0.42 um by 0.15 um. Bit 2 is one unit, and bits 3 and 4 are two and four
+units in parallel. Bits 1 and 0 use only the tuning devices of two units and
+one unit, whose current at the typical corner is 0.48 and 0.24 of a whole
+unit, and their diodes are held off. A bit is switched at its gates: when it
+is off, its diode gates and tuning gates are pulled to VDD, so no switch
+carries load current. The base load is 11.6 units.
 
 3.3 Bias generator
 ------------------

@@ -90,8 +90,9 @@ The findings are listed in the following table.
      - The LSB device is narrower than the kit's minimum and its mismatch
        spoils the half-step DNL.
      - Costs trim yield
-     - One unit slice at minimum width. Bits 0 and 1 are series stacks, bits
-       3 and 4 parallel units. The replica is a full-scale half-cell.
+     - One unit slice at minimum width, parallel units for bits 3 and 4,
+       and the tuning devices alone for bits 0 and 1, because stacked units
+       made the code non-monotonic. The replica is a full-scale half-cell.
      - Recorded 20-sample DC replica run and trim over 20 samples at tt and
        ss
      - Not built yet

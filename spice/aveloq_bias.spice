@@ -124,11 +124,13 @@ xnnw    VNW  VGR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ------------------------------------------------------------------ start-up
-* Sensed between RN and VBN. With the loop dead, RN is near VDD and VBN at
-* ground; once it holds, RN = VCTRL sits below VBN and the PMOS is off. The
-* same node holds the ring's release, so the ring waits for the bias.
-xmps    REL  VBN   RN  RN  sky130_fd_pr__pfet_01v8 w=40 l=0.15
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Sensed between the reference node NA and VBN. While either loop is dead, NA
+* sits near VDD or VBN near ground; once both hold, NA = VCTRL lies below VBN
+* and the PMOS is off. The PMOS has its own n-well at NA, to avoid body effect.
+* The same node holds the ring's release, so the ring waits for the bias.
+* small, because its well and junctions load the reference node
+xmps    REL  VBN   NA  NA  sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmns    VBPA REL   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsu    REL  VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=1075

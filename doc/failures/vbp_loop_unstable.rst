@@ -10,6 +10,6 @@ reference node NA (83 kohm) lies near 100 MHz. A Miller capacitor from VG to
 NA was tried and dropped, because it forms an inner loop that the opened
 outer loop no longer measures.
 
-**Fix.** A 1.8 pF MIM from VG to ground and a quarter of the tail current in
-the VBP amplifier. The phase margin is then 66 degrees or more at every
-corner, code and VTUNE of the replica_pm row.
+**Fix.** A 1.8 pF MIM from VG to ground. The phase margin of the VBP loop is
+then 54 degrees or more at every corner, code and VTUNE of the replica_pm row
+in the loop testbench.
