@@ -74,9 +74,10 @@ VTUNE = 1.0 V, and that current is mirrored into the diode that makes VBP.
 The amplifier tails are mirrored from VBN and from the VTUNE/R reference. A
 PMOS diode biased from the reference makes VNW.
 
-The start-up circuit is one PMOS and one NMOS. The PMOS senses between RN
-and VBN, which only conducts while the loop is dead (RN near VDD, VBN at
-ground), and the NMOS then pulls the amplifiers' bias node down. The same
+The start-up circuit is one PMOS and one NMOS. The PMOS senses between the
+reference node NA and VBN, and conducts only while a loop is dead (NA near
+VDD or VBN near ground). The NMOS then pulls the amplifiers' bias node down,
+so both amplifiers run at full current until both loops hold. The same
 detector node holds the ring's release device, so the ring starts from one
 known state once the bias is up. EN low grounds VBN and VG, lifts the
 amplifier bias and VBP to VDD, and silences the detector.

@@ -60,7 +60,7 @@ The findings are listed in the following table.
        as a slow count, and a start kick decays before the bias is up.
      - Blocks start-up and trim at ss
      - The ring is released by the start-up detector of the bias generator
-       only once the replica loop holds. A count below 64 raises ERROR.
+       only once both bias loops hold. A count below 64 raises ERROR.
      - Span bench (codes 0 and 31), trim bench, stall cases of the logic
        testbench
      - The recorded sweep at VTUNE 0.8 and 1.2 V over the crossings is not

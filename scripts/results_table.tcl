@@ -23,12 +23,17 @@ proc slurp {path} {
 # name -> about and unit, from the configuration and the limits it includes
 set about {}
 foreach file {signoff/aveloq.limits.toml signoff/aveloq.toml} {
-    foreach block [lrange [split [slurp $file] "\["] 1 end] {
-        if {[regexp {^\[spec\]\]} "\[$block"] && [regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
+    foreach block [split [regsub -all {\n\[\[} [slurp $file] "\x01\[\["] \x01] {
+        if {[string match {\[\[spec\]\]*} $block] && [regexp -line {^name\s*=\s*"([^"]+)"} $block -> name]} {
+            set text ""
             regexp -line {^about\s*=\s*"([^"]+)"} $block -> text
             set unit ""
             regexp -line {^unit\s*=\s*"([^"]+)"} $block -> unit
-            dict set about $name [list $text $unit]
+            set bounds {}
+            if {[regexp -line {^min\s*=\s*(\S+)} $block -> low]} { lappend bounds "at least $low" }
+            if {[regexp -line {^max\s*=\s*(\S+)} $block -> high]} { lappend bounds "at most $high" }
+            if {[regexp -line {^stretch\s*=\s*true} $block]} { lappend bounds stretch }
+            dict set about $name [list $text $unit [join $bounds {, }]]
         }
     }
 }
@@ -68,15 +73,18 @@ proc span {numbers} {
 }
 
 # ------------------------------------------------------------------ table
-set verdict [lindex [split [string trim [slurp [file join $run verdict.txt]]] \n] end]
+if {![regexp {"verdict": "([A-Z]+)"} [slurp [file join $run report.json]] -> verdict]} {
+    error "no verdict in [file join $run report.json]"
+}
+set verdict "SIGNOFF $verdict"
 set table [list \
     "The figures below come from \`signoff run signoff/aveloq.toml\` on commit $commit, whose verdict was $verdict. Each cell gives the value or the range over the runs at that corner (conditions and mismatch samples); a dash means no value." \
     "" \
     "| Row | Limit | tt | ss | ff | Unit | From | Status |" \
     "|---|---|---|---|---|---|---|---|"]
 dict for {name info} $about {
-    lassign $info text unit
-    lassign [expr {[dict exists $judged $text] ? [dict get $judged $text] : {- {not run}}}] limit status
+    lassign $info text unit limit
+    set status [expr {[dict exists $judged $text] ? [lindex [dict get $judged $text] 1] : "no figure in this run"}]
     set cells [list $name $limit]
     foreach corner {tt ss ff} {
         set numbers {}
