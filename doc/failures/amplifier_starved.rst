@@ -1,9 +1,9 @@
 Bias amplifiers starved at start-up
 ===================================
 
-**Seen.** The replica loop took more than 300 ns to lift VBN off ground at
-the typical corner, and the ring, released early, stayed at its balance
-point.
+**Seen.** In scratch runs of the core (tt), the replica loop took more than
+300 ns to lift VBN off ground, and the ring, released early, stayed at its
+balance point.
 
 **Cause.** The amplifier pairs, tails and bias diode were drawn with
 L = 0.5 and 1 um PMOS. The kit's PMOS threshold rises steeply above

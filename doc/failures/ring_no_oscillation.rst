@@ -1,9 +1,9 @@
 Ring settles at its balance point
 =================================
 
-**Seen.** The two-cell ring with the tuning PMOS on VBP as the main load
-settled at its balance point at the typical corner, whatever kick it was
-given. All four outputs sat 0.38 V below VDD.
+**Seen.** In scratch runs of a two-cell ring with an ideal bias (outside the
+project), the ring with the tuning PMOS on VBP as the main load settled at
+its balance point at the typical corner, whatever kick it was given. All four outputs sat 0.38 V below VDD.
 
 **Cause.** Saturated, the tuning PMOS behaves as a current source with strong
 channel-length modulation. Each side then carries half the tail current only

@@ -17,5 +17,5 @@ from VDD through the 83 kohm reference and sits at VDD while the VBP loop is
 dead, so REL stays high, and the amplifiers stay boosted, until both loops
 hold. The detector is 1 um wide in its own n-well at NA (a wider one loaded
 NA and cost 20 degrees of phase margin) and pulls down through 1 Mohm of
-res_high_po. The bias testbench then settles in 43, 416 and 15 ns at tt, ss
-and ff.
+res_high_po. The bias testbench, run by ``signoff sim`` on the circuit of
+commit 15598c7, then settles in 43, 416 and 15 ns at tt, ss and ff.

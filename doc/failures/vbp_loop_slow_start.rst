@@ -3,7 +3,8 @@ VBP loop slow to start
 
 **Seen.** After the VBP loop was compensated, benches that measured 250 ns
 after enable read frequencies up to 25 % off (a supply pushing figure of
-17 % among them), and the bias testbench, which then watched only the
+17 % at tt from ``signoff sim`` on a copy of commit 87a0d19 with a stand-in
+buffer among them), and the bias testbench, which then watched only the
 replica loop, did not show it.
 
 **Cause.** At enable VG starts at ground and must rise about 0.7 V into its
