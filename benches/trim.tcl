@@ -154,12 +154,24 @@ foreach vtune {0.8 1.0 1.2} {
         ".endc" \
         ".end"] \n]
     set text [simulate $name $deck]
-    set frequency [measure::frequency [run_wave $name.txt] v(i) 550e-9 800e-9 [expr {$vdd / 2}]]
-    measure::print f_[string map {. p} $vtune]_mhz [expr {$frequency / 1e6}]
-    lappend tuned $frequency
     if {$vtune == 1.0} {
         measure::print idd_ma [expr {-[measured $text supply] * 1e3}]
     }
+
+    # A ring that stops at a tuning point has no frequency there. The lowest
+    # frequency over the range is then undefined and is not printed, so its
+    # row fails; the highest still comes from the points that run.
+    if {[catch {measure::frequency [run_wave $name.txt] v(i) 550e-9 800e-9 [expr {$vdd / 2}]} frequency]} {
+        puts "note: no oscillation at VTUNE = $vtune V ($frequency)"
+        set stalled 1
+        continue
+    }
+    measure::print f_[string map {. p} $vtune]_mhz [expr {$frequency / 1e6}]
+    lappend tuned $frequency
 }
-measure::print tune_lo_mhz [expr {[tcl::mathfunc::min {*}$tuned] / 1e6}]
-measure::print tune_hi_mhz [expr {[tcl::mathfunc::max {*}$tuned] / 1e6}]
+if {![info exists stalled]} {
+    measure::print tune_lo_mhz [expr {[tcl::mathfunc::min {*}$tuned] / 1e6}]
+}
+if {[llength $tuned]} {
+    measure::print tune_hi_mhz [expr {[tcl::mathfunc::max {*}$tuned] / 1e6}]
+}
