@@ -142,9 +142,11 @@ fails the limit.
 
 The frequency at a fixed code spreads far beyond the 1.6:1 that five bits
 can trim, so the search cannot reach 403.5 MHz at the slow and fast corners.
-The tuning slope at the typical corner is several times the planned range,
-and the frequency moves with VDD at fixed VTUNE by more than the
-specification allows. All three follow from the diode-dominated load that the
-two-cell ring needs for its cross-coupled pair to regenerate (section 3 of
-the design review). The figures and the open rows are in the README and in
+The tuning curve is steep and, at the typical corner, not monotonic: the
+trimmed code runs faster at VTUNE = 0.8 V than at 1.0 V. The ring stops at
+VTUNE = 0.8 V at the slow corner. These follow from the diode-dominated load
+and the forward-biased cross-coupled pair that the two-cell ring needs to
+regenerate (section 3 of the design review). The same latch makes the I/Q
+phase sensitive to mismatch, so the 20-sample spread of the phase error is
+far beyond 5 degrees. The figures and the open rows are in the README and in
 ``signoff/pending``.

@@ -110,7 +110,8 @@ The findings are listed in the following table.
      - The divider's clock buffer and its dummy on Q are kit cells at
        transistor level in every bench.
      - Rows iq_phase and idd
-     - Gating the clock buffer after the search is not built yet
+     - idd is met. iq_phase is missed by far (section 3), and gating the
+       clock buffer after the search is not built yet
    * - 10
      - A mismatch allowance of 1.5 times the nominal step admits a 3.3 %
        step, and a fast die whose target falls mid-step then trims to about
@@ -146,4 +147,7 @@ frequency at a fixed code spreads far more than 1.6:1 (section 4 of the
 datasheet gives the figures of the sign-off run). The next attempt must take
 the frequency-setting current from the res_high_po reference while keeping a
 convex load: either an n-well bias loop on the diode loads, or a tail
-current set from VTUNE/R with the replica loop adjusting the load.
+current set from VTUNE/R with the replica loop adjusting the load. The same
+attempt must size the cross-coupled pair and the loads for matching, since
+the latch that the ring relies on multiplies their mismatch into I/Q phase
+error, and must make the tuning curve monotonic from 0.8 to 1.2 V.
