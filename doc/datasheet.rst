@@ -143,8 +143,8 @@ fails the limit.
 The frequency at a fixed code spreads far beyond the 1.6:1 that five bits
 can trim, so the search cannot reach 403.5 MHz at the slow and fast corners.
 The tuning curve is steep and, at the typical corner, not monotonic: the
-trimmed code runs faster at VTUNE = 0.8 V than at 1.0 V. The ring stops at
-VTUNE = 0.8 V at the slow corner. These follow from the diode-dominated load
+trimmed code runs faster at VTUNE = 0.8 V than at 1.0 V. At the slow corner
+the ring gives no oscillation within 0.8 us of enable at VTUNE = 0.8 V. These follow from the diode-dominated load
 and the forward-biased cross-coupled pair that the two-cell ring needs to
 regenerate (section 3 of the design review). The same latch makes the I/Q
 phase sensitive to mismatch, so the 20-sample spread of the phase error is
