@@ -127,8 +127,8 @@ xnnw    VNW  VGR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
 * Sensed between the reference node NA and VBN. While either loop is dead, NA
 * sits near VDD or VBN near ground; once both hold, NA = VCTRL lies below VBN
 * and the PMOS is off. The PMOS has its own n-well at NA, to avoid body effect.
-* The same node holds the ring's release, so the ring waits for the bias.
-* small, because its well and junctions load the reference node
+* The same node holds the ring's release, so the ring waits for the bias. The
+* PMOS is small, because its well and junctions load the reference node.
 xmps    REL  VBN   NA  NA  sky130_fd_pr__pfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmns    VBPA REL   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
