@@ -137,7 +137,22 @@ tests run with ``make test``. The bias bench reports the whole record after
 the ramp when the loop never settles. That figure is a lower bound, and it
 fails the limit.
 
-6. Known limitations
+6. Curves
+=========
+
+The two plots below are generated files. ``scripts/plot_curves.py`` made
+them from the sign-off run of commit 6347ca0, whose figures are the README's
+results table. Both come from schematics.
+
+.. figure:: start_up_tt.png
+
+   I and Q after EN rises, tt, code 16, VTUNE = 1.0 V.
+
+.. figure:: tuning.png
+
+   Frequency at the trimmed code of each corner against VTUNE.
+
+7. Known limitations
 ====================
 
 The frequency at a fixed code spreads far beyond the 1.6:1 that five bits

@@ -143,8 +143,8 @@ current-source shape puts the crossing only 0.4 V below VDD, where the
 cross-coupled pair is below threshold, and the ring does not oscillate. The
 first cut therefore gives the diode the larger share and forward-biases the
 cross-coupled pair's n-well. The diode's corner spread then returns, so the
-frequency at a fixed code spreads far more than 1.6:1 (section 4 of the
-datasheet gives the figures of the sign-off run). The next attempt must take
+frequency at a fixed code spreads far more than 1.6:1 (the README's
+results table gives the figures of the sign-off run). The next attempt must take
 the frequency-setting current from the res_high_po reference while keeping a
 convex load: either an n-well bias loop on the diode loads, or a tail
 current set from VTUNE/R with the replica loop adjusting the load. The same
