@@ -57,9 +57,8 @@ if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
 }
 foreach line [lrange $lines 1 end] {
     lassign [split $line ,] row where value unit netlist
-    if {![string is double -strict $value]} {
-        error "values.csv: no number in \"$line\""
-    }
+    # a run that printed no value leaves the field empty
+    if {![string is double -strict $value]} { continue }
     dict lappend values $row [lindex $where 0] $value
     dict set sources $row $netlist
 }
