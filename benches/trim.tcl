@@ -161,8 +161,13 @@ foreach vtune {0.8 1.0 1.2} {
     # A ring that stops at a tuning point has no frequency there. The lowest
     # frequency over the range is then undefined and is not printed, so its
     # row fails; the highest still comes from the points that run.
-    if {[catch {measure::frequency [run_wave $name.txt] v(i) 550e-9 800e-9 [expr {$vdd / 2}]} frequency]} {
-        puts "note: no oscillation at VTUNE = $vtune V ($frequency)"
+    # Only a signal without enough edges counts as a stall; a missing or garbled
+    # waveform is still an error.
+    set wave [run_wave $name.txt]
+    try {
+        set frequency [measure::frequency $wave v(i) 550e-9 800e-9 [expr {$vdd / 2}]]
+    } trap {MEASURE SIGNAL} message {
+        puts "note: no oscillation at VTUNE = $vtune V ($message)"
         set stalled 1
         continue
     }
