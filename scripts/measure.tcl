@@ -6,7 +6,7 @@ package require Tcl 8.6
 package provide aveloq_measure 1.0
 
 namespace eval ::measure {
-    namespace export read_wave column scale crossings frequency duty \
+    namespace export read_wave column scale crossings frequency duty phase \
         phase_error full_swing_time settling_time worst print
 
     # Accept decimal numbers only, because a diverged run writes nan or inf.
@@ -100,6 +100,17 @@ proc ::measure::Rises {signal times values from to level needed} {
             times between $from and $to, at least $needed are needed"
     }
     return $rises
+}
+
+# Angle in degrees, wrapped into (-180, 180]
+proc ::measure::Wrap {angle} {
+    set angle [expr {fmod($angle, 360.0)}]
+    if {$angle > 180.0} {
+        return [expr {$angle - 360.0}]
+    } elseif {$angle <= -180.0} {
+        return [expr {$angle + 360.0}]
+    }
+    return $angle
 }
 
 # ------------------------------------------------------------------------------
@@ -294,8 +305,8 @@ proc ::measure::duty {wave signal from to {level ""}} {
 }
 
 # Phases are unwrapped about the first one before they are averaged, so a
-# delta near 180 degrees does not average to zero.
-proc ::measure::phase_error {wave i q from to {level ""}} {
+# phase near 180 degrees does not average to zero.
+proc ::measure::phase {wave i q from to {level ""}} {
     lassign [Window $from $to] from to
     set times   [scale $wave]
     set valuesI [column $wave $i]
@@ -329,18 +340,11 @@ proc ::measure::phase_error {wave i q from to {level ""}} {
         }
         lappend phases $phase
     }
+    return [Wrap [expr {[tcl::mathop::+ {*}$phases] / [llength $phases]}]]
+}
 
-    set delta [expr {fmod([tcl::mathop::+ {*}$phases] / [llength $phases], 360.0)}]
-    if {$delta > 180.0} {
-        set delta [expr {$delta - 360.0}]
-    } elseif {$delta <= -180.0} {
-        set delta [expr {$delta + 360.0}]
-    }
-
-    if {$delta >= 0.0} {
-        return [expr {$delta - 90.0}]
-    }
-    return [expr {$delta + 90.0}]
+proc ::measure::phase_error {wave i q from to {level ""}} {
+    return [Wrap [expr {[phase $wave $i $q $from $to $level] - 90.0}]]
 }
 
 # ------------------------------------------------------------------------------

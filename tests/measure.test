@@ -24,6 +24,7 @@ proc near {value expected tolerance} {
 }
 
 set quadrature [measure::read_wave [case quadrature.txt]]
+set lead       [measure::read_wave [case lead.txt]]
 set startup    [measure::read_wave [case startup.txt]]
 set settle     [measure::read_wave [case settle.txt]]
 
@@ -142,23 +143,65 @@ test duty-1.2 {52% on I} -body {
     near [measure::duty $quadrature v(xdut.i) 1e-9 24e-9] 52.0 0.2
 } -result ok
 
-test phase-1.1 {Q lags I by 93 degrees, error +3} -body {
+test phase-1.1 {Q lags I by 93 degrees, phase +93} -body {
+    near [measure::phase $quadrature v(xdut.i) v(xdut.q) 1e-9 24e-9] 93.0 0.2
+} -result ok
+
+test phase-1.2 {Q lags I by 93 degrees, error +3} -body {
     near [measure::phase_error $quadrature v(xdut.i) v(xdut.q) 1e-9 24e-9] 3.0 0.2
 } -result ok
 
-test phase-1.2 {swapped I and Q, error -3} -body {
-    near [measure::phase_error $quadrature v(xdut.q) v(xdut.i) 1e-9 24e-9] -3.0 0.2
+test phase-1.3 {swapped I and Q, phase -93} -body {
+    near [measure::phase $quadrature v(xdut.q) v(xdut.i) 1e-9 24e-9] -93.0 0.2
 } -result ok
 
-test phase-1.3 {swapping flips the sign and keeps the size} -body {
-    set forward [measure::phase_error $quadrature v(xdut.i) v(xdut.q) 1e-9 24e-9]
-    set swapped [measure::phase_error $quadrature v(xdut.q) v(xdut.i) 1e-9 24e-9]
+test phase-1.4 {swapped I and Q, error +177 after the wrap} -body {
+    near [measure::phase_error $quadrature v(xdut.q) v(xdut.i) 1e-9 24e-9] 177.0 0.2
+} -result ok
+
+test phase-1.5 {swapping flips the sign of the phase and keeps its size} -body {
+    set forward [measure::phase $quadrature v(xdut.i) v(xdut.q) 1e-9 24e-9]
+    set swapped [measure::phase $quadrature v(xdut.q) v(xdut.i) 1e-9 24e-9]
     near [expr {$forward + $swapped}] 0.0 1e-6
 } -result ok
+
+test phase-1.6 {an explicit level gives the same phase} -body {
+    near [measure::phase_error $quadrature v(xdut.i) v(xdut.q) 1e-9 24e-9 0.9] 3.0 0.2
+} -result ok
+
+test phase-1.7 {Q leads I by 90 degrees, phase -90} -body {
+    near [measure::phase $lead v(xdut.i) v(xdut.q) 1e-9 24e-9] -90.0 0.2
+} -result ok
+
+# The error lies on the wrap, so either side of it is accepted.
+test phase-1.8 {Q leads I by 90 degrees, error 180} -body {
+    near [expr {abs([measure::phase_error $lead v(xdut.i) v(xdut.q) 1e-9 24e-9])}] \
+        180.0 0.2
+} -result ok
+
+test phase-1.9 {every result lies in (-180, 180]} -body {
+    set outside {}
+    foreach wave [list $quadrature $lead] {
+        foreach {i q} {v(xdut.i) v(xdut.q) v(xdut.q) v(xdut.i)} {
+            foreach value [list [measure::phase $wave $i $q 1e-9 24e-9] \
+                    [measure::phase_error $wave $i $q 1e-9 24e-9]] {
+                if {$value <= -180.0 || $value > 180.0} {
+                    lappend outside $value
+                }
+            }
+        }
+    }
+    set outside
+} -result {}
 
 test phase-2.1 {a signal that does not toggle in the window fails} -body {
     measure::phase_error $startup v(xdut.iout) v(xdut.stall) 18e-9 27e-9
 } -returnCodes error -match glob -result {v(xdut.stall) is flat*}
+
+test phase-2.2 {a period of I without a rise of Q fails} -body {
+    measure::phase $startup v(xdut.iout) v(xdut.stall) 10e-9 27e-9
+} -returnCodes error -match glob \
+    -result {v(xdut.stall) does not rise in the period of v(xdut.iout)*}
 
 # ------------------------------------------------------------------------------
 # Start-up and settling

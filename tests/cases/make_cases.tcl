@@ -142,6 +142,30 @@ set quadratureNames {time v(xdut.i) v(xdut.q)}
 write_case [file join $folder quadrature.txt] $quadratureNames $rows
 set quadratureRows $rows
 
+# Q leading I by exactly 90 degrees, so the phase error sits on the wrap at
+# 180 degrees. I starts a quarter period late to keep every edge inside.
+set leadQ 90.0
+set verticesI [trapezoid_vertices \
+    [expr {$firstRise + $leadQ / 360.0 * $period}] $period $dutyI $edge $swing \
+    $cycles $stop]
+set verticesQ [trapezoid_vertices $firstRise $period $dutyQ $edge $swing \
+    $cycles $stop]
+
+set times [concat [vertex_times $verticesI 2] [vertex_times $verticesQ 2]]
+for {set step 0} {$step * $grid < $stop} {incr step} {
+    lappend times [expr {$step * $grid}]
+}
+
+set rows {}
+foreach time [time_axis $times] {
+    if {$time > $stop} {
+        continue
+    }
+    lappend rows [list $time [vertex_value $verticesI $time] \
+        [vertex_value $verticesQ $time]]
+}
+write_case [file join $folder lead.txt] $quadratureNames $rows
+
 # ------------------------------------------------------------------------------
 # Output start-up
 # ------------------------------------------------------------------------------
