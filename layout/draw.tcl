@@ -1,0 +1,571 @@
+# ==============================================================================
+# draw.tcl   Device strips, channels and rings for Magic layouts
+# ==============================================================================
+# Lengths are integer nanometres on the 5 nm grid. Sources and drains are
+# strapped up to the channel above their row and gates down to the channel
+# below, each to a metal2 track of its net. A metal3 riser joins the tracks of
+# a net that reaches more than one channel, of a port and of a ring supply.
+
+namespace eval draw {
+    variable rule
+
+    # strips
+    array set rule {
+        sd          330
+        island      270
+        cut         170
+        cut_inset    60
+        endcap      130
+        pad_top     220
+        pad_bottom  550
+        pad_width   270
+        pcon_top    300
+        gate_li     880
+        gate_mcon   630
+        gate_stub   570
+        sd_li       380
+        sd_mcon     130
+        sd_stub      70
+        strap       260
+        strap_end   170
+    }
+
+    # channels and risers
+    array set rule {
+        track       300
+        track_pitch 500
+        track_ext   200
+        channel_gap 400
+        riser       400
+        riser_pitch 800
+        riser_ext   200
+        riser_min  1000
+    }
+
+    # rings and regions
+    array set rule {
+        ring        420
+        ring_gap    600
+        well_margin 180
+        region_gap 2000
+        side_margin 600
+    }
+
+    variable strips  [dict create]
+    variable rows    [dict create]
+    variable regions [list]
+    variable swap    [dict create]
+    variable ports   [list]
+    variable ties    [list]
+}
+
+# ------------------------------------------------------------------ painting
+
+# Magic's internal unit is 5 nm once the script has set snap internal.
+proc draw::rect {layer x0 y0 x1 y1} {
+    box values [expr {$x0 / 5}] [expr {$y0 / 5}] [expr {$x1 / 5}] [expr {$y1 / 5}]
+    paint $layer
+}
+
+# ------------------------------------------------------------------ description
+
+proc draw::pairs {list} {
+    variable swap
+    foreach {a b} $list {
+        dict set swap $a $b
+        dict set swap $b $a
+    }
+}
+
+# strip NAME TYPE W L BULK DIFFUSIONS GATES ?DUMMY?
+# DUMMY is both, left, right or none. A dummy shares the end diffusion when that
+# diffusion is on the bulk net, and otherwise stands apart as an island; every
+# dummy has gate, source and drain on the bulk net.
+proc draw::strip {name type w l bulk diffusions gates {dummy both}} {
+    variable strips
+    if {[llength $diffusions] != [llength $gates] + 1} {
+        error "strip $name: [llength $gates] gates need [expr {[llength $gates] + 1}] diffusions"
+    }
+    dict set strips $name [dict create type $type w $w l $l bulk $bulk \
+        diffusions $diffusions gates $gates dummy $dummy]
+}
+
+proc draw::mirror {name from} {
+    variable strips
+    variable swap
+    set spec [dict get $strips $from]
+    foreach key {diffusions gates} {
+        set mirrored {}
+        foreach net [lreverse [dict get $spec $key]] {
+            lappend mirrored [expr {[dict exists $swap $net] ? [dict get $swap $net] : $net}]
+        }
+        dict set spec $key $mirrored
+    }
+    set dummy [dict get $spec dummy]
+    dict set spec dummy [string map {left right right left} $dummy]
+    dict set strips $name $spec
+}
+
+# row NAME GAP STRIP ...: the strips side by side, GAP apart, centred on x = 0
+proc draw::row {name gap args} {
+    variable rows
+    dict set rows $name [list $gap $args]
+}
+
+proc draw::region {name well ring rowlist} {
+    variable regions
+    lappend regions [dict create name $name well $well ring $ring rows $rowlist]
+}
+
+proc draw::ports {list} {
+    variable ports
+    set ports $list
+}
+
+# tie NAME REGION SIDE NET: the via stack from a ring's metal1 to the riser of NET
+proc draw::tie {name region side net} {
+    variable ties
+    lappend ties [dict create name $name region $region side $side net $net]
+}
+
+# ------------------------------------------------------------------ strip geometry
+
+# The diffusions and gates of a strip with its dummies, as a list of islands,
+# each {x0 diffusions gates}, x relative to the strip's left edge.
+proc draw::islands {spec} {
+    variable rule
+    set diffusions [dict get $spec diffusions]
+    set gates [dict get $spec gates]
+    set bulk [dict get $spec bulk]
+    set dummy [dict get $spec dummy]
+    set pitch [expr {$rule(sd) + [dict get $spec l]}]
+    set before {}
+    set after {}
+    if {$dummy in {both left}} {
+        if {[lindex $diffusions 0] eq $bulk} {
+            set diffusions [linsert $diffusions 0 $bulk]
+            set gates [linsert $gates 0 $bulk]
+        } else {
+            set before [list $bulk $bulk]
+        }
+    }
+    if {$dummy in {both right}} {
+        if {[lindex $diffusions end] eq $bulk} {
+            lappend diffusions $bulk
+            lappend gates $bulk
+        } else {
+            set after [list $bulk $bulk]
+        }
+    }
+    set result {}
+    set x 0
+    if {$before ne {}} {
+        lappend result [list $x $before [list $bulk]]
+        set x [expr {$x + 2 * $rule(sd) + [dict get $spec l] + $rule(island)}]
+    }
+    lappend result [list $x $diffusions $gates]
+    set x [expr {$x + [llength $diffusions] * $rule(sd) + [llength $gates] * [dict get $spec l]}]
+    if {$after ne {}} {
+        set x [expr {$x + $rule(island)}]
+        lappend result [list $x $after [list $bulk]]
+        set x [expr {$x + 2 * $rule(sd) + [dict get $spec l]}]
+    }
+    return [list $x $result]
+}
+
+proc draw::paint_strip {spec x0 base} {
+    variable rule
+    set type [dict get $spec type]
+    set w [dict get $spec w]
+    set l [dict get $spec l]
+    set sd $rule(sd)
+    set half [expr {$rule(cut) / 2}]
+    set strap [expr {$rule(strap) / 2}]
+    set terminals {}
+    lassign [islands $spec] width islands
+    foreach island $islands {
+        lassign $island dx diffusions gates
+        set left [expr {$x0 + $dx}]
+        set right [expr {$left + [llength $diffusions] * $sd + [llength $gates] * $l}]
+        rect ${type}diffusion $left $base $right [expr {$base + $w}]
+        set index 0
+        foreach net $diffusions {
+            set x [expr {$left + $index * ($sd + $l) + $sd / 2}]
+            rect ${type}dcontact [expr {$x - $half}] [expr {$base + $rule(cut_inset)}] \
+                [expr {$x + $half}] [expr {$base + $w - $rule(cut_inset)}]
+            rect locali [expr {$x - $half}] [expr {$base + $rule(cut_inset) - 80}] \
+                [expr {$x + $half}] [expr {$base + $w + $rule(sd_li)}]
+            set mcon [expr {$base + $w + $rule(sd_mcon)}]
+            rect viali [expr {$x - $half}] $mcon [expr {$x + $half}] [expr {$mcon + $rule(cut)}]
+            rect metal1 [expr {$x - $strap}] [expr {$base + $w + $rule(sd_stub)}] \
+                [expr {$x + $strap}] [expr {$mcon + $rule(cut) + 60}]
+            lappend terminals [list sd $net $x [expr {$base + $w + $rule(sd_stub)}]]
+            incr index
+        }
+        set index 0
+        foreach net $gates {
+            set x [expr {$left + ($index + 1) * $sd + $index * $l + $l / 2}]
+            set pad [expr {max($l, $rule(pad_width)) / 2}]
+            rect polysilicon [expr {$x - $l / 2}] [expr {$base - $rule(pad_bottom)}] \
+                [expr {$x + $l - $l / 2}] [expr {$base + $w + $rule(endcap)}]
+            rect polysilicon [expr {$x - $pad}] [expr {$base - $rule(pad_bottom)}] \
+                [expr {$x + $pad}] [expr {$base - $rule(pad_top)}]
+            set top [expr {$base - $rule(pcon_top)}]
+            rect pcontact [expr {$x - $half}] [expr {$top - $rule(cut)}] [expr {$x + $half}] $top
+            rect locali [expr {$x - $half}] [expr {$base - $rule(gate_li)}] \
+                [expr {$x + $half}] [expr {$base - $rule(pad_top)}]
+            set mcon [expr {$base - $rule(gate_mcon)}]
+            rect viali [expr {$x - $half}] [expr {$mcon - $rule(cut)}] [expr {$x + $half}] $mcon
+            rect metal1 [expr {$x - $strap}] [expr {$mcon - $rule(cut) - 60}] \
+                [expr {$x + $strap}] [expr {$base - $rule(gate_stub)}]
+            lappend terminals [list gate $net $x [expr {$base - $rule(gate_stub)}]]
+            incr index
+        }
+    }
+    return $terminals
+}
+
+proc draw::width {name} {
+    variable strips
+    return [lindex [islands [dict get $strips $name]] 0]
+}
+
+# ------------------------------------------------------------------ channels
+
+# Left-edge packing of one section: {net slot} for spans {net x0 x1}.
+proc draw::pack {spans} {
+    set ends {}
+    set slots {}
+    foreach span [lsort -integer -index 1 $spans] {
+        lassign $span net x0 x1
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + 140 >= $x0} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $x1
+        } else {
+            lset ends $slot $x1
+        }
+        lappend slots [list $net $slot]
+    }
+    return [list [llength $ends] $slots]
+}
+
+proc draw::via1 {x y} {
+    rect m2contact [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+}
+
+proc draw::via2 {x y} {
+    rect m3contact [expr {$x - 140}] [expr {$y - 140}] [expr {$x + 140}] [expr {$y + 140}]
+}
+
+proc draw::ring {type net x0 y0 x1 y1} {
+    variable rule
+    set b $rule(ring)
+    set tap [expr {$type eq "n" ? "nsubstratendiff" : "psubstratepdiff"}]
+    set contact [expr {$type eq "n" ? "nsubstratencontact" : "psubstratepcontact"}]
+    set inset [expr {($b - $rule(cut)) / 2}]
+    foreach {a0 c0 a1 c1} [list $x0 $y0 $x1 [expr {$y0 + $b}] $x0 [expr {$y1 - $b}] $x1 $y1 \
+                               $x0 $y0 [expr {$x0 + $b}] $y1 [expr {$x1 - $b}] $y0 $x1 $y1] {
+        rect $tap $a0 $c0 $a1 $c1
+        rect locali $a0 $c0 $a1 $c1
+        rect metal1 $a0 $c0 $a1 $c1
+    }
+    set corner [expr {$b + 300}]
+    foreach {a0 c0 a1 c1} [list \
+            [expr {$x0 + $corner}] [expr {$y0 + $inset}] [expr {$x1 - $corner}] [expr {$y0 + $inset + $rule(cut)}] \
+            [expr {$x0 + $corner}] [expr {$y1 - $inset - $rule(cut)}] [expr {$x1 - $corner}] [expr {$y1 - $inset}] \
+            [expr {$x0 + $inset}] [expr {$y0 + $corner}] [expr {$x0 + $inset + $rule(cut)}] [expr {$y1 - $corner}] \
+            [expr {$x1 - $inset - $rule(cut)}] [expr {$y0 + $corner}] [expr {$x1 - $inset}] [expr {$y1 - $corner}]] {
+        rect $contact $a0 $c0 $a1 $c1
+        rect viali $a0 $c0 $a1 $c1
+    }
+}
+
+# ------------------------------------------------------------------ build
+
+proc draw::build {cell} {
+    variable rule
+    units internal
+    snap internal
+    variable strips
+    variable rows
+    variable regions
+    variable ports
+    variable ties
+
+    # terminals by row, x only
+    set placed [dict create]
+    set xmin 0
+    set xmax 0
+    foreach region $regions {
+        foreach rowname [dict get $region rows] {
+            set list {}
+            set wmax 0
+            lassign [dict get $rows $rowname] gap names
+            set total [expr {$gap * ([llength $names] - 1)}]
+            foreach name $names {
+                incr total [width $name]
+            }
+            set left [expr {-$total / 2 / 10 * 10}]
+            foreach name $names {
+                set xmin [expr {min($xmin, $left)}]
+                set wmax [expr {max($wmax, [dict get $strips $name w])}]
+                lappend list [list $name $left]
+                set left [expr {$left + [width $name] + $gap}]
+                set xmax [expr {max($xmax, $left - $gap)}]
+            }
+            dict set placed $rowname [dict create strips $list wmax $wmax]
+        }
+    }
+
+    # a dry run of the strips gives the terminal x positions
+    set sections {}
+    set count [dict create]
+    set sum [dict create]
+    foreach region $regions {
+        set names [dict get $region rows]
+        set n [llength $names]
+        for {set k 0} {$k <= $n} {incr k} {
+            set gate {}
+            set sd {}
+            if {$k > 0} {
+                set gate [terminals_of [lindex $names [expr {$k - 1}]] $placed gate]
+            }
+            if {$k < $n} {
+                set sd [terminals_of [lindex $names $k] $placed sd]
+            }
+            foreach part [list $gate $sd] {
+                set seen {}
+                foreach t $part {
+                    lassign $t kind net x
+                    dict lappend sum $net $x
+                    if {$net ni $seen} {
+                        lappend seen $net
+                        dict incr count $net
+                    }
+                }
+            }
+            lappend sections [list [dict get $region name] $k $gate $sd]
+        }
+    }
+
+    # risers, ordered by the mean x of their terminals
+    set rings {}
+    foreach tie $ties {
+        lappend rings [dict get $tie net]
+    }
+    set risers {}
+    dict for {net number} $count {
+        if {$number > 1 || $net in $ports || $net in $rings} {
+            set xs [dict get $sum $net]
+            lappend risers [list $net [expr {double([tcl::mathop::+ {*}$xs]) / [llength $xs]}]]
+        }
+    }
+    foreach net [concat $ports $rings] {
+        if {![dict exists $count $net] && [lsearch -index 0 $risers $net] < 0} {
+            lappend risers [list $net 0.0]
+        }
+    }
+    set risers [lsort -real -index 1 [lsort -index 0 $risers]]
+    set span [expr {([llength $risers] - 1) * $rule(riser_pitch)}]
+    set riser_x [dict create]
+    set index 0
+    foreach item $risers {
+        set x [expr {-$span / 2 + $index * $rule(riser_pitch)}]
+        dict set riser_x [lindex $item 0] [expr {$x / 10 * 10}]
+        incr index
+    }
+    set xmin [expr {min($xmin, -$span / 2 - $rule(riser)) - $rule(side_margin)}]
+    set xmax [expr {max($xmax, $span / 2 + $rule(riser)) + $rule(side_margin)}]
+
+    # tracks of each section
+    set layout [dict create]
+    foreach section $sections {
+        lassign $section regionname k gate sd
+        set parts {}
+        foreach part [list $gate $sd] {
+            set spans [dict create]
+            foreach t $part {
+                lassign $t kind net x
+                if {[dict exists $spans $net]} {
+                    lassign [dict get $spans $net] a b
+                    dict set spans $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+                } else {
+                    dict set spans $net [list $x $x]
+                }
+            }
+            set list {}
+            dict for {net ab} $spans {
+                lassign $ab a b
+                if {[dict exists $riser_x $net]} {
+                    set r [dict get $riser_x $net]
+                    set a [expr {min($a, $r)}]
+                    set b [expr {max($b, $r)}]
+                }
+                lappend list [list $net [expr {$a - $rule(track_ext)}] [expr {$b + $rule(track_ext)}]]
+            }
+            lassign [pack $list] slots assignment
+            set tracks {}
+            foreach pair $assignment {
+                lassign $pair net slot
+                set ab [lsearch -inline -index 0 $list $net]
+                lappend tracks [list $net $slot [lindex $ab 1] [lindex $ab 2]]
+            }
+            lappend parts [list $slots $tracks]
+        }
+        dict set layout $regionname,$k $parts
+    }
+
+    # vertical placement, top down
+    set y 0
+    set via2s [dict create]
+    set regionboxes {}
+    set pending {}
+    set pitch $rule(track_pitch)
+    foreach region $regions {
+        set name [dict get $region name]
+        set names [dict get $region rows]
+        set n [llength $names]
+        set ring_top $y
+        set y [expr {$y - $rule(ring) - $rule(ring_gap)}]
+        for {set k 0} {$k <= $n} {incr k} {
+            lassign [dict get $layout $name,$k] gatepart sdpart
+            lassign $gatepart gslots gtracks
+            lassign $sdpart sslots stracks
+            if {$k > 0} {
+                set y [expr {$y - $rule(gate_li) - $rule(channel_gap)}]
+            }
+            set top $y
+            foreach {tracks offset kind} [list $gtracks 0 gate $stracks $gslots sd] {
+                foreach track $tracks {
+                    lassign $track net slot a b
+                    set ty [expr {$top - ($offset + $slot) * $pitch}]
+                    rect metal2 $a [expr {$ty - $rule(track) / 2}] $b [expr {$ty + $rule(track) / 2}]
+                    dict set trackmap $name,$k,$kind,$net $ty
+                    if {[dict exists $riser_x $net]} {
+                        set r [dict get $riser_x $net]
+                        via2 $r $ty
+                        dict lappend via2s $net $ty
+                    }
+                }
+            }
+            set slots [expr {$gslots + $sslots}]
+            if {$slots > 0} {
+                set y [expr {$top - ($slots - 1) * $pitch}]
+            }
+            if {$k < $n} {
+                set rowname [lindex $names $k]
+                set wmax [dict get $placed $rowname wmax]
+                set base [expr {$y - $rule(channel_gap) - $rule(sd_li) - $wmax}]
+                if {$slots == 0} {
+                    set base [expr {$y - $rule(sd_li) - $wmax}]
+                }
+                set base [expr {$base / 10 * 10}]
+                lappend pending [list $name $k $rowname $base]
+                set y $base
+            }
+        }
+        set y [expr {$y - $rule(ring_gap)}]
+        set ring_bottom [expr {$y - $rule(ring)}]
+        ring [expr {[dict get $region well] eq "" ? "p" : "n"}] [dict get $region ring] \
+            $xmin $ring_bottom $xmax $ring_top
+        if {[dict get $region well] ne ""} {
+            set m $rule(well_margin)
+            rect nwell [expr {$xmin - $m}] [expr {$ring_bottom - $m}] [expr {$xmax + $m}] [expr {$ring_top + $m}]
+        }
+        dict set regionboxes $name [list $ring_bottom $ring_top]
+        set y [expr {$ring_bottom - $rule(region_gap)}]
+    }
+
+    # strips and their straps
+    foreach item $pending {
+        lassign $item name k rowname base
+        foreach placement [dict get $placed $rowname strips] {
+            lassign $placement strip left
+            set spec [dict get $strips $strip]
+            set terminals [paint_strip $spec $left $base]
+            foreach t $terminals {
+                lassign $t kind net x ty
+                set key [expr {$kind eq "gate" ? "$name,[expr {$k + 1}],gate,$net" : "$name,$k,sd,$net"}]
+                set track [dict get $trackmap $key]
+                if {$kind eq "gate"} {
+                    rect metal1 [expr {$x - $rule(strap) / 2}] [expr {$track - $rule(strap_end)}] \
+                        [expr {$x + $rule(strap) / 2}] $ty
+                } else {
+                    rect metal1 [expr {$x - $rule(strap) / 2}] $ty \
+                        [expr {$x + $rule(strap) / 2}] [expr {$track + $rule(strap_end)}]
+                }
+                via1 $x $track
+            }
+        }
+    }
+
+    # ties of the rings to their risers
+    foreach tie $ties {
+        set net [dict get $tie net]
+        lassign [dict get $regionboxes [dict get $tie region]] bottom top
+        set ty [expr {[dict get $tie side] eq "top" ? $top - $rule(ring) / 2 : $bottom + $rule(ring) / 2}]
+        set x [dict get $riser_x $net]
+        via1 $x $ty
+        rect metal2 [expr {$x - 200}] [expr {$ty - 150}] [expr {$x + 200}] [expr {$ty + 150}]
+        via2 $x $ty
+        dict lappend via2s $net $ty
+    }
+
+    # risers and labels
+    dict for {net x} $riser_x {
+        set ys [lsort -integer [dict get $via2s $net]]
+        set y0 [expr {[lindex $ys 0] - $rule(riser_ext)}]
+        set y1 [expr {[lindex $ys end] + $rule(riser_ext)}]
+        if {$y1 - $y0 < $rule(riser_min)} {
+            set y1 [expr {$y0 + $rule(riser_min)}]
+        }
+        set half [expr {$rule(riser) / 2}]
+        rect metal3 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+        set ly [expr {($y0 + $y1) / 2 / 10 * 10}]
+        box values [expr {($x - 100) / 5}] [expr {($ly - 100) / 5}] [expr {($x + 100) / 5}] [expr {($ly + 100) / 5}]
+        label $net c metal3
+        set index [lsearch $ports $net]
+        if {$index >= 0} {
+            port make [expr {$index + 1}]
+        }
+    }
+    foreach net $ports {
+        if {![dict exists $riser_x $net]} {
+            error "port $net has no riser"
+        }
+    }
+    return [list $xmin $xmax]
+}
+
+proc draw::terminals_of {rowname placed kind} {
+    variable strips
+    variable rule
+    set result {}
+    foreach item [dict get $placed $rowname strips] {
+        lassign $item name left
+        set spec [dict get $strips $name]
+        set sd $rule(sd)
+        set l [dict get $spec l]
+        foreach island [lindex [islands $spec] 1] {
+            lassign $island dx diffusions gates
+            set x0 [expr {$left + $dx}]
+            if {$kind eq "sd"} {
+                set index 0
+                foreach net $diffusions {
+                    lappend result [list sd $net [expr {$x0 + $index * ($sd + $l) + $sd / 2}]]
+                    incr index
+                }
+            } else {
+                set index 0
+                foreach net $gates {
+                    lappend result [list gate $net [expr {$x0 + ($index + 1) * $sd + $index * $l + $l / 2}]]
+                    incr index
+                }
+            }
+        }
+    }
+    return $result
+}

@@ -1,0 +1,18 @@
+# ==============================================================================
+# plot_layout.py   Picture of a drawn cell from its GDS
+# ==============================================================================
+# Usage: $PYTHON_EXE scripts/plot_layout.py CELL.gds OUTPUT.png
+
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1:3]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, 0)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 640, 1400)
