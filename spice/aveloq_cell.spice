@@ -1,130 +1,125 @@
 * ==============================================================================
-* aveloq_cell.spice   Differential delay cell with trimmed symmetric load
+* aveloq_cell.spice   Differential delay cell with shifted symmetric load
 * ==============================================================================
-* OUTP - OUTN follows INP - INN. The swing runs from VDD down to VCTRL, set by
-* the replica loop through VBN. Trim bit k is on when Tk is high. The diode
-* gates of each bit are switched per side, the tuning gates once per cell.
+* OUTP - OUTN follows INP - INN. Each side carries a diode and the
+* cross-coupled device on shifted gates (GP, GN), the base tuning load on VBP,
+* and five binary trim weights of the unit slice on GT4 to GT0.
 
 .include aveloq_slice.spice
+.include aveloq_shift.spice
 
-.subckt aveloq_cell VDD VSS INP INN OUTP OUTN VBN VBP VNW
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
+.subckt aveloq_cell VDD VSS INP INN OUTP OUTN VBN VBP ISN ISP GT4 GT3 GT2 GT1 GT0
 
 * ------------------------------------------------------------------ input pair
-* wide and short, so the on device is a switch and the pair steers the whole tail
-xinp    OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn    OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L 25 steers the whole tail with a 0.4 V input swing; the gate area is
+* most of the ring's node capacitance, so the frequency tracks the oxide
+xinp    OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=18 l=0.72
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinn    OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=18 l=0.72
++ ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * ------------------------------------------------------------------ tail
-* long for output resistance; VDS is only VCTRL - 0.1 V at the slow corner
-xtail   TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* ------------------------------------------------------------------ negative resistance
-* gm must exceed the load conductance at the crossing, where VSG is only 0.5 to
-* 0.7 V. The pair sits in its own n-well at VNW, forward-biased about 0.4 V
-* below VDD to lower its threshold.
-xccp    OUTP OUTN VDD VNW sky130_fd_pr__pfet_01v8 w=14 l=0.15
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xccn    OUTN OUTP VDD VNW sky130_fd_pr__pfet_01v8 w=14 l=0.15
+* wide for a 0.2 V saturation voltage at ss and 1.62 V, long to match
+xtail   TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=40 l=1
 + ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* ------------------------------------------------------------------ base load
-* 11.6 units each, so codes 0 to 31 span 1.67:1 in load conductance
-xbdp    OUTP OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
-xbtp    OUTP VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
-xbdn    OUTN OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
-xbtn    OUTN VBP  VDD VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
+* ------------------------------------------------------------------ cross-coupled pair
+* ten times the diode, so it regenerates at the crossing; gates shifted
+* with the diodes so both keep one effective threshold
+xccp    OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=22.7 l=0.15
++ ad=6.583 as=6.583 pd=45.98 ps=45.98
+xccn    OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=22.7 l=0.15
++ ad=6.583 as=6.583 pd=45.98 ps=45.98
 
-* ------------------------------------------------------------------ trim slices, OUTP side
-* bits 0 and 1: the tuning devices of one and two units, with their diodes
-* held off, because a stacked diode loads the output with more gate than it
-* adds conductance
-xs0p1   VDD  VDD  OUTP VDD  GT0 aveloq_slice
-xs1p1   VDD  VDD  OUTP VDD  GT1 aveloq_slice
-xs1p2   VDD  VDD  OUTP VDD  GT1 aveloq_slice
-* bit 2: one unit
-xs2p1   VDD  VDD  OUTP GD2P GT2 aveloq_slice
-* bit 3: two units
-xs3p1   VDD  VDD  OUTP GD3P GT3 aveloq_slice
-xs3p2   VDD  VDD  OUTP GD3P GT3 aveloq_slice
-* bit 4: four units
-xs4p1   VDD  VDD  OUTP GD4P GT4 aveloq_slice
-xs4p2   VDD  VDD  OUTP GD4P GT4 aveloq_slice
-xs4p3   VDD  VDD  OUTP GD4P GT4 aveloq_slice
-xs4p4   VDD  VDD  OUTP GD4P GT4 aveloq_slice
+* ------------------------------------------------------------------ diodes
+* 3/4 of the base load current at the swing bottom; small enough that the
+* shift stays positive at ff, 85 C and VTUNE = 1.2 V
+xdp     OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.27 l=0.15
++ ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xdn     OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.27 l=0.15
++ ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+xshp    VDD   VSS   OUTP  GP    ISN  ISP  aveloq_shift
+xshn    VDD   VSS   OUTN  GN    ISN  ISP  aveloq_shift
 
-* ------------------------------------------------------------------ trim slices, OUTN side
-xs0n1   VDD  VDD  OUTN VDD  GT0 aveloq_slice
-xs1n1   VDD  VDD  OUTN VDD  GT1 aveloq_slice
-xs1n2   VDD  VDD  OUTN VDD  GT1 aveloq_slice
-xs2n1   VDD  VDD  OUTN GD2N GT2 aveloq_slice
-xs3n1   VDD  VDD  OUTN GD3N GT3 aveloq_slice
-xs3n2   VDD  VDD  OUTN GD3N GT3 aveloq_slice
-xs4n1   VDD  VDD  OUTN GD4N GT4 aveloq_slice
-xs4n2   VDD  VDD  OUTN GD4N GT4 aveloq_slice
-xs4n3   VDD  VDD  OUTN GD4N GT4 aveloq_slice
-xs4n4   VDD  VDD  OUTN GD4N GT4 aveloq_slice
+* ------------------------------------------------------------------ base tuning load
+* 1/4 of the base load current; short, so it adds conductance at the
+* swing bottom and the low level settles within a quarter period
+xtp     OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.7 l=0.15
++ ad=1.653 as=1.653 pd=11.98 ps=11.98
+xtn     OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.7 l=0.15
++ ad=1.653 as=1.653 pd=11.98 ps=11.98
 
-* ------------------------------------------------------------------ diode gate switches
-* transmission gate to the output when on, pull-up to VDD when off; minimum size
-* because they only charge gates
-xgd2pn  OUTP T2  GD2P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2pp  OUTP TB2 GD2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2pu  VDD  T2  GD2P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3pn  OUTP T3  GD3P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3pp  OUTP TB3 GD3P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3pu  VDD  T3  GD3P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4pn  OUTP T4  GD4P VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4pp  OUTP TB4 GD4P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4pu  VDD  T4  GD4P VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2nn  OUTN T2  GD2N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2np  OUTN TB2 GD2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2nu  VDD  T2  GD2N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3nn  OUTN T3  GD3N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3np  OUTN TB3 GD3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3nu  VDD  T3  GD3N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4nn  OUTN T4  GD4N VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4np  OUTN TB4 GD4N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4nu  VDD  T4  GD4N VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ------------------------------------------------------------------ trim slices, OUTP
+xs4p1   VDD   OUTP  GT4  aveloq_slice
+xs4p2   VDD   OUTP  GT4  aveloq_slice
+xs4p3   VDD   OUTP  GT4  aveloq_slice
+xs4p4   VDD   OUTP  GT4  aveloq_slice
+xs4p5   VDD   OUTP  GT4  aveloq_slice
+xs4p6   VDD   OUTP  GT4  aveloq_slice
+xs4p7   VDD   OUTP  GT4  aveloq_slice
+xs4p8   VDD   OUTP  GT4  aveloq_slice
+xs4p9   VDD   OUTP  GT4  aveloq_slice
+xs4p10  VDD   OUTP  GT4  aveloq_slice
+xs4p11  VDD   OUTP  GT4  aveloq_slice
+xs4p12  VDD   OUTP  GT4  aveloq_slice
+xs4p13  VDD   OUTP  GT4  aveloq_slice
+xs4p14  VDD   OUTP  GT4  aveloq_slice
+xs4p15  VDD   OUTP  GT4  aveloq_slice
+xs4p16  VDD   OUTP  GT4  aveloq_slice
+xs3p1   VDD   OUTP  GT3  aveloq_slice
+xs3p2   VDD   OUTP  GT3  aveloq_slice
+xs3p3   VDD   OUTP  GT3  aveloq_slice
+xs3p4   VDD   OUTP  GT3  aveloq_slice
+xs3p5   VDD   OUTP  GT3  aveloq_slice
+xs3p6   VDD   OUTP  GT3  aveloq_slice
+xs3p7   VDD   OUTP  GT3  aveloq_slice
+xs3p8   VDD   OUTP  GT3  aveloq_slice
+xs2p1   VDD   OUTP  GT2  aveloq_slice
+xs2p2   VDD   OUTP  GT2  aveloq_slice
+xs2p3   VDD   OUTP  GT2  aveloq_slice
+xs2p4   VDD   OUTP  GT2  aveloq_slice
+xs1p1   VDD   OUTP  GT1  aveloq_slice
+xs1p2   VDD   OUTP  GT1  aveloq_slice
+xs0p1   VDD   OUTP  GT0  aveloq_slice
 
-* ------------------------------------------------------------------ tuning gate switches
-xgt0n   VBP  T0  GT0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt0p   VBP  TB0 GT0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt0u   VDD  T0  GT0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1n   VBP  T1  GT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1p   VBP  TB1 GT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1u   VDD  T1  GT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2n   VBP  T2  GT2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2p   VBP  TB2 GT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2u   VDD  T2  GT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3n   VBP  T3  GT3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3p   VBP  TB3 GT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3u   VDD  T3  GT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4n   VBP  T4  GT4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4p   VBP  TB4 GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4u   VDD  T4  GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ------------------------------------------------------------------ trim slices, OUTN
+xs4n1   VDD   OUTN  GT4  aveloq_slice
+xs4n2   VDD   OUTN  GT4  aveloq_slice
+xs4n3   VDD   OUTN  GT4  aveloq_slice
+xs4n4   VDD   OUTN  GT4  aveloq_slice
+xs4n5   VDD   OUTN  GT4  aveloq_slice
+xs4n6   VDD   OUTN  GT4  aveloq_slice
+xs4n7   VDD   OUTN  GT4  aveloq_slice
+xs4n8   VDD   OUTN  GT4  aveloq_slice
+xs4n9   VDD   OUTN  GT4  aveloq_slice
+xs4n10  VDD   OUTN  GT4  aveloq_slice
+xs4n11  VDD   OUTN  GT4  aveloq_slice
+xs4n12  VDD   OUTN  GT4  aveloq_slice
+xs4n13  VDD   OUTN  GT4  aveloq_slice
+xs4n14  VDD   OUTN  GT4  aveloq_slice
+xs4n15  VDD   OUTN  GT4  aveloq_slice
+xs4n16  VDD   OUTN  GT4  aveloq_slice
+xs3n1   VDD   OUTN  GT3  aveloq_slice
+xs3n2   VDD   OUTN  GT3  aveloq_slice
+xs3n3   VDD   OUTN  GT3  aveloq_slice
+xs3n4   VDD   OUTN  GT3  aveloq_slice
+xs3n5   VDD   OUTN  GT3  aveloq_slice
+xs3n6   VDD   OUTN  GT3  aveloq_slice
+xs3n7   VDD   OUTN  GT3  aveloq_slice
+xs3n8   VDD   OUTN  GT3  aveloq_slice
+xs2n1   VDD   OUTN  GT2  aveloq_slice
+xs2n2   VDD   OUTN  GT2  aveloq_slice
+xs2n3   VDD   OUTN  GT2  aveloq_slice
+xs2n4   VDD   OUTN  GT2  aveloq_slice
+xs1n1   VDD   OUTN  GT1  aveloq_slice
+xs1n2   VDD   OUTN  GT1  aveloq_slice
+xs0n1   VDD   OUTN  GT0  aveloq_slice
 
 * ------------------------------------------------------------------ wire
-cwop    OUTP VSS 6f
-cwon    OUTN VSS 6f
-cwtail  TAIL VSS 2f
-cwgd2p  GD2P VSS 1f
-cwgd3p  GD3P VSS 1f
-cwgd4p  GD4P VSS 1f
-cwgd2n  GD2N VSS 1f
-cwgd3n  GD3N VSS 1f
-cwgd4n  GD4N VSS 1f
-cwgt0   GT0 VSS 2f
-cwgt1   GT1 VSS 2f
-cwgt2   GT2 VSS 2f
-cwgt3   GT3 VSS 2f
-cwgt4   GT4 VSS 2f
+cwop    OUTP  VSS  25f
+cwon    OUTN  VSS  25f
+cwgp    GP    VSS  2f
+cwgn    GN    VSS  2f
+cwtail  TAIL  VSS  3f
 
 .ends aveloq_cell

@@ -1,20 +1,14 @@
 * ==============================================================================
-* aveloq_slice.spice   Unit trim slice of the symmetric load
+* aveloq_slice.spice   Unit load slice of the delay cell
 * ==============================================================================
-* One unit of diode PMOS beside one unit of tuning PMOS. Trim weights are built
-* from this unit only: bit 2 is one unit, bits 3 and 4 are parallel units, and
-* bits 0 and 1 use the tuning devices of one and two units with their diodes
-* held off. A slice is switched at its gates: GD and GT are pulled to VDD when
-* it is off, so no switch carries load current.
+* One unit of tuning load. The base tuning load and every trim weight are built
+* from this unit, so their ratio holds at every corner. GATE is VBP when the
+* slice is on and VDD when it is off, so no switch carries load current.
 
-.subckt aveloq_slice VDD S D GD GT
+.subckt aveloq_slice VDD OUT GATE
 
-* diode unit, minimum width so the smallest step stays drawable
-xdiode  D GD S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* tuning unit, same geometry as the VBP reference device
-xtune   D GT S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.84/0.84 carries about 1 uA at tt, 1/150 of the base load
+xunit   OUT  GATE VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.84
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 .ends aveloq_slice

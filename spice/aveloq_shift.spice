@@ -1,0 +1,26 @@
+* ==============================================================================
+* aveloq_shift.spice   Gate shift below an output node
+* ==============================================================================
+* GATE sits Vs = (In - Ip) R below OUT. The sink current In follows ISN, which
+* the shift loop sets; the source current Ip is fixed by ISP, so the shift can
+* also run a little above OUT where a diode is too strong on its own. The
+* capacitor couples the swing into GATE, so the shifted gates follow OUT at the
+* ring frequency while the loop sets the DC shift.
+
+.subckt aveloq_shift VDD VSS OUT GATE ISN ISP
+
+* 50 kohm gives 0.5 V of shift at 10 uA
+xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=50
+
+* 100 fF, about twice the gate load on GATE
+xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* long, so the shift current copies ISN closely; saturated above 0.15 V
+xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 2 uA, a tenth of a volt of negative shift when the sink is off
+xsource GATE ISP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends aveloq_shift
