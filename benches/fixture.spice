@@ -22,12 +22,17 @@ vt0 TRIM0 VSS {vdd*(code - 2*floor(code/2))}
 
 * ------------------------------------------------------------------ LO loads
 * mixer switch gates on each output, and the divider's clock buffer on I with
-* its equal dummy on Q
-.subckt lo_load VDD VSS I Q
+* its equal dummy on Q. The trim logic counts the clock buffer's output CLKI.
+.subckt lo_load_clock VDD VSS I Q CLKI
 cmixi   I VSS 100f
 cmixq   Q VSS 100f
-xclki   I VSS VSS VDD VDD clki sky130_fd_sc_hd__clkbuf_1
+xclki   I VSS VSS VDD VDD CLKI sky130_fd_sc_hd__clkbuf_1
 xclkq   Q VSS VSS VDD VDD clkq sky130_fd_sc_hd__clkbuf_1
-cwclki  clki VSS 3f
+cwclki  CLKI VSS 3f
 cwclkq  clkq VSS 3f
+.ends lo_load_clock
+
+* the same load where nothing counts the divider's clock
+.subckt lo_load VDD VSS I Q
+xload   VDD VSS I Q clki lo_load_clock
 .ends lo_load

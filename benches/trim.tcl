@@ -11,6 +11,23 @@ set netlist $::env(SIGNOFF_NETLIST)
 set vdd     [supply]
 set target  403.5e6
 
+# ------------------------------------------------------------------ timing
+# REF rises first at 0.1 us. RST_N is pulsed low before it, so the logic
+# leaves reset at 1.1 us, samples START low at 1.6 us and high at 2.6 us, and
+# raises EN at 3.1 us. DONE follows at 15.6 us, or 17.6 us for code 0.
+set sample   2.6e-6
+set deadline [expr {$sample + 15.0e-6 + 0.1e-6}]
+
+# Each tuning point after DONE settles, then is counted. The VBP loop and the
+# loop filter settle to 0.05 % within 0.15 us of a 0.3 V step at tt.
+set settle  0.2e-6
+set window  0.15e-6
+set points  {1.1 1.2 0.9 0.8}
+
+# step cap, 1/40 of the LO period
+set tmax    62.5e-12
+set stop    [expr {$deadline + [llength $points] * ($settle + $window) + 0.1e-6}]
+
 proc write_file {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -18,7 +35,8 @@ proc write_file {path text} {
 }
 
 # One ngspice run, started in the run folder so that relative paths resolve
-# there. Any error or failed measure in its log is fatal.
+# there. Any error or failed measure in its log is fatal, and so is an
+# operating point that even source stepping could not find.
 proc simulate {name deck} {
     global folder
     write_file [file join $folder $name.sp] $deck
@@ -31,7 +49,7 @@ proc simulate {name deck} {
         error "ngspice run $name failed: $message (see $log)"
     }
     set text [read [set channel [open $log]]][close $channel]
-    set fatal {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|[Mm]ismatched|failed!}
+    set fatal {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|[Mm]ismatched|failed!|source stepping failed}
     foreach line [split $text \n] {
         if {[regexp $fatal $line]} {
             error "ngspice run $name: $line (see $log)"
@@ -56,7 +74,7 @@ proc common {} {
         ".include \"$root/benches/fixture.spice\""] \n]
 }
 
-# ------------------------------------------------------------------ search
+# ------------------------------------------------------------------ deck
 # The RTL image is linked in under a lower-case name, since ngspice lowers the
 # case of sim_args.
 set image [file join $root build rtl aveloq_trim.vvp]
@@ -69,41 +87,75 @@ set logic [read [set channel [open [file join $root benches trim_logic.spice]]]]
 write_file [file join $folder trim_logic.spice] \
     [string map [list {$ROOT/build/rtl/aveloq_trim.vvp} ./aveloq_trim.vvp] $logic]
 
-set stop 16.6e-6
-set search [join [list \
-    "Aveloq trim search with the trim logic in d_cosim" \
+set bits [list done error range code4 code3 code2 code1 code0 \
+              count7 count6 count5 count4 count3 count2 count1 count0]
+
+# Tuning points, each stepped through the loop-filter source after DONE
+set tuning {}
+foreach vtune $points {
+    lappend tuning \
+        "  alter v.xvctrl.vtune dc = $vtune" \
+        "  let next = time\[length(time) - 1\] + [expr {$settle + $window}]" \
+        "  stop when time > \$&next" \
+        "  resume" \
+        "  delete all"
+}
+
+# The run stops at DONE and then steps VTUNE through the points. The logic has
+# its own supply, so i(vdd) is the macro's and its LO load's alone.
+# ngspice lowers trtol from 7 to 1 once a circuit holds an XSPICE device,
+# which more than doubles the time points of the ring. With the step capped at
+# tmax, trtol = 15 stays within 0.05 % of a tight reference. KLU saves a
+# quarter of the matrix time here. Its first operating-point attempts fail
+# with the bridges in the circuit, and source stepping then finds the point.
+set deck [join [list \
+    "Aveloq trim search in d_cosim, then the tuning points at the read-back code" \
     [common] \
     ".include \"$folder/trim_logic.spice\"" \
     ".param vtune=1.0" \
-    "vdd     vdd   0 {vdd}" \
+    "vdd     vdd      0 {vdd}" \
+    "vlogic  vlogic   0 {vdd}" \
     "xvctrl  vdd 0 vctrl vctrl_filter" \
-    "vref    refsrc   0 pulse(0 {vdd} 0 100p 100p 499.9n 1u)" \
+    "vref    refsrc   0 pulse(0 {vdd} 100n 100p 100p 499.9n 1u)" \
     "rref    refsrc   ref 50" \
-    "vrst    rstsrc   0 pwl(0 0 1.2u 0 1.2001u {vdd})" \
+    "vrst    rstsrc   0 pwl(0 {vdd} 10n {vdd} 10.1n 0 60n 0 60.1n {vdd})" \
     "rrst    rstsrc   rst_n 50" \
-    "vstart  startsrc 0 pwl(0 0 1.3u 0 1.3001u {vdd} 1.7u {vdd} 1.7001u 0)" \
+    "vstart  startsrc 0 pwl(0 0 2u 0 2.0001u {vdd} 2.9u {vdd} 2.9001u 0)" \
     "rstart  startsrc start 50" \
-    "xlogic  vdd 0 ref rst_n start 0 0 0 0 0 0 i q en trim4 trim3 trim2 trim1 trim0" \
-    "+ done error code4 code3 code2 code1 code0" \
+    "xlogic  vlogic 0 ref rst_n start 0 0 0 0 0 0 clki en trim4 trim3 trim2 trim1 trim0" \
+    "+ done error range code4 code3 code2 code1 code0" \
     "+ count7 count6 count5 count4 count3 count2 count1 count0 trim_logic" \
     "xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq" \
-    "cmixi   i 0 100f" \
-    "cmixq   q 0 100f" \
-    ".tran 50p $stop" \
+    "xload   vdd 0 i q clki lo_load_clock" \
+    ".option klu" \
+    ".tran 1n $stop 0 $tmax" \
     ".control" \
-    "save v(i) v(done) v(error) v(code4) v(code3) v(code2) v(code1) v(code0)" \
-    "+ v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)" \
+    "set xtrtol=15" \
+    "save v(i) i(vdd) [lmap bit $bits {string cat v($bit)}]" \
+    "stop when v(done) > [expr {0.75 * $vdd}]" \
+    "stop when time > $deadline" \
     "run" \
+    "delete all" \
+    "let last = length(time) - 1" \
+    "let tuning_start = time\[last\]" \
+    "print tuning_start" \
+    "if v(done)\[last\] > [expr {0.75 * $vdd}]" \
+    {*}$tuning \
+    "end" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "wrdata search.txt v(i) v(done) v(error)" \
-    "foreach bit code4 code3 code2 code1 code0 count7 count6 count5 count4 count3 count2 count1 count0" \
-    "  meas tran final_\$bit find v(\$bit) at=[expr {$stop - 10e-9}]" \
+    "wrdata search.txt v(i) i(vdd) v(done) v(error) v(range)" \
+    "let last = length(time) - 1" \
+    "foreach bit [join $bits]" \
+    "  let final_\$bit = v(\$bit)\[last\]" \
+    "  print final_\$bit" \
     "end" \
+    "rusage all" \
     ".endc" \
     ".end"] \n]
-set text [simulate search $search]
+set text [simulate search $deck]
 
+# ------------------------------------------------------------------ read-back
 proc bit {text name} {
     global vdd
     return [expr {[measured $text final_$name] > $vdd / 2 ? 1 : 0}]
@@ -116,67 +168,90 @@ measure::print trim_code $code
 measure::print trim_count $count
 
 set wave [run_wave search.txt]
-set done [lindex [measure::crossings [measure::scale $wave] [measure::column $wave v(done)] [expr {$vdd / 2}] rise] 0]
+set times [measure::scale $wave]
+set done [lindex [measure::crossings $times [measure::column $wave v(done)] [expr {$vdd / 2}] rise] 0]
 if {$done eq ""} {
-    error "the search did not finish within [expr {$stop * 1e6}] us"
+    error "the search did not finish within [expr {$deadline * 1e6}] us"
 }
-set flagged [lindex [measure::column $wave v(error)] end]
-measure::print trim_flag [expr {$flagged > $vdd / 2 ? 1 : 0}]
+measure::print trim_flag [bit $text error]
+measure::print range_flag [bit $text range]
+measure::print search_us [expr {($done - $sample) * 1e6}]
 
-# the last count window belongs to the chosen code
-set trimmed [measure::frequency $wave v(i) [expr {$done - 0.9e-6}] [expr {$done - 0.1e-6}] [expr {$vdd / 2}]]
-measure::print trim_freq_mhz [expr {$trimmed / 1e6}]
-measure::print error_pct [expr {($trimmed - $target) / $target * 100}]
+# The last count window belongs to the chosen code. A ring that has stopped
+# there has no trimmed frequency, so the frequency rows get no figure.
+set from [expr {$done - 0.9e-6}]
+set to   [expr {$done - 0.1e-6}]
+set tuned [dict create]
+set stalled {}
+try {
+    set trimmed [measure::frequency $wave v(i) $from $to [expr {$vdd / 2}]]
+    measure::print trim_freq_mhz [expr {$trimmed / 1e6}]
+    measure::print error_pct [expr {($trimmed - $target) / $target * 100}]
+    dict set tuned 1.0 $trimmed
+} trap {MEASURE SIGNAL} message {
+    puts "note: no oscillation in the last count window ($message)"
+    lappend stalled 1.0
+}
+
+set supply [measure::column $wave i(vdd)]
+set first  [lsearch -sorted -real -bisect $times $from]
+set last   [lsearch -sorted -real -bisect $times $to]
+set charge 0.0
+for {set index $first} {$index < $last} {incr index} {
+    set charge [expr {$charge + ([lindex $supply $index] + [lindex $supply $index+1]) / 2.0
+        * ([lindex $times $index+1] - [lindex $times $index])}]
+}
+measure::print idd_ma [expr {-$charge / ([lindex $times $last] - [lindex $times $first]) * 1e3}]
 
 # ------------------------------------------------------------------ tuning points
-# Each point runs 0.8 us, because the VBP loop needs up to 0.5 us after enable.
-set tuned {}
-foreach vtune {0.8 1.0 1.2} {
-    set name tune_[string map {. p} $vtune]
-    set deck [join [list \
-        "Aveloq at the trimmed code, VTUNE = $vtune V" \
-        [common] \
-        ".param vtune=$vtune code=$code" \
-        "vdd     vdd   0 {vdd}" \
-        "xvctrl  vdd 0 vctrl vctrl_filter" \
-        "xcode   0 trim4 trim3 trim2 trim1 trim0 trim_code" \
-        "ven     ensrc 0 pulse(0 {vdd} 10n 100p 100p 1 2)" \
-        "ren     ensrc en 50" \
-        "xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq" \
-        "xload   vdd 0 i q lo_load" \
-        ".tran 50p 800n" \
-        ".control" \
-        "run" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.txt v(i)" \
-        "meas tran supply avg i(vdd) from=550n to=800n" \
-        ".endc" \
-        ".end"] \n]
-    set text [simulate $name $deck]
-    if {$vtune == 1.0} {
-        measure::print idd_ma [expr {-[measured $text supply] * 1e3}]
-    }
-
-    # A ring that stops at a tuning point has no frequency there. The lowest
-    # frequency over the range is then undefined and is not printed, so its
-    # row fails; the highest still comes from the points that run.
-    # Only a signal without enough edges counts as a stall; a missing or garbled
-    # waveform is still an error.
-    set wave [run_wave $name.txt]
+# Each point is counted over the end of its interval, and a second count over
+# the last half shows whether it had settled. Only a signal without enough
+# edges counts as a stall; a missing or garbled waveform is still an error.
+set start [measured $text tuning_start]
+foreach vtune $points {
+    set from [expr {$start + $settle}]
+    set to   [expr {$start + $settle + $window}]
+    set start $to
     try {
-        set frequency [measure::frequency $wave v(i) 550e-9 800e-9 [expr {$vdd / 2}]]
+        set frequency [measure::frequency $wave v(i) $from $to [expr {$vdd / 2}]]
     } trap {MEASURE SIGNAL} message {
         puts "note: no oscillation at VTUNE = $vtune V ($message)"
-        set stalled 1
+        lappend stalled $vtune
         continue
     }
-    measure::print f_[string map {. p} $vtune]_mhz [expr {$frequency / 1e6}]
-    lappend tuned $frequency
+    set half [measure::frequency $wave v(i) [expr {($from + $to) / 2}] $to [expr {$vdd / 2}]]
+    if {abs($half / $frequency - 1) > 1e-3} {
+        puts "note: VTUNE = $vtune V had not settled\
+            ([format %.3f [expr {$frequency / 1e6}]] MHz over the window,\
+            [format %.3f [expr {$half / 1e6}]] MHz over its second half)"
+    }
+    dict set tuned $vtune $frequency
 }
-if {![info exists stalled]} {
-    measure::print tune_lo_mhz [expr {[tcl::mathfunc::min {*}$tuned] / 1e6}]
+set order [lsort -real [dict keys $tuned]]
+foreach vtune $order {
+    measure::print f_[string map {. p} $vtune]_mhz [expr {[dict get $tuned $vtune] / 1e6}]
 }
-if {[llength $tuned]} {
-    measure::print tune_hi_mhz [expr {[tcl::mathfunc::max {*}$tuned] / 1e6}]
+
+# The range rows hold only for a curve that rises with VTUNE, and the lowest
+# frequency is undefined where a point has stalled.
+set falls {}
+foreach low [lrange $order 0 end-1] high [lrange $order 1 end] {
+    if {[dict get $tuned $high] <= [dict get $tuned $low]} {
+        lappend falls "[format %.3f [expr {[dict get $tuned $low] / 1e6}]] MHz at $low V\
+            to [format %.3f [expr {[dict get $tuned $high] / 1e6}]] MHz at $high V"
+    }
+}
+set frequencies [dict values $tuned]
+if {[llength $falls]} {
+    puts "note: the tuning curve is not monotonic ([join $falls {, }]),\
+        so neither tune_lo_mhz nor tune_hi_mhz is printed"
+} else {
+    if {[llength $stalled]} {
+        puts "note: tune_lo_mhz is not printed, because the ring stalled at VTUNE = [join $stalled {, }] V"
+    } elseif {[llength $frequencies]} {
+        measure::print tune_lo_mhz [expr {[tcl::mathfunc::min {*}$frequencies] / 1e6}]
+    }
+    if {[llength $frequencies]} {
+        measure::print tune_hi_mhz [expr {[tcl::mathfunc::max {*}$frequencies] / 1e6}]
+    }
 }

@@ -3,46 +3,58 @@
 * ==============================================================================
 
 .subckt trim_logic VDD VSS REF RST_N START LOAD
-+ CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 VCO_I VCO_Q
-+ EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE ERROR
++ CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0 VCO
++ EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE ERROR RANGE
 + CODE4 CODE3 CODE2 CODE1 CODE0
 + COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0
 
 * ------------------------------------------------------------------------------
-* Divider clock buffer and Q dummy
+* Input cells
 * ------------------------------------------------------------------------------
 
-* smallest clock buffer, so it loads I least
-xclock VCO_I VSS VSS VDD VDD vco_clock sky130_fd_sc_hd__clkbuf_1
-* same cell on Q, so I and Q carry equal loads
-xdummy VCO_Q VSS VSS VDD VDD vco_dummy sky130_fd_sc_hd__clkbuf_1
+* VCO comes from the divider's clock buffer in the LO load.
+xref    REF      VSS VSS VDD VDD ref_in      sky130_fd_sc_hd__clkbuf_1
+xrst    RST_N    VSS VSS VDD VDD rst_n_in    sky130_fd_sc_hd__clkbuf_1
+xstart  START    VSS VSS VDD VDD start_in    sky130_fd_sc_hd__clkbuf_1
+xload   LOAD     VSS VSS VDD VDD load_in     sky130_fd_sc_hd__clkbuf_1
+xcode4  CODE_IN4 VSS VSS VDD VDD code_in4_in sky130_fd_sc_hd__clkbuf_1
+xcode3  CODE_IN3 VSS VSS VDD VDD code_in3_in sky130_fd_sc_hd__clkbuf_1
+xcode2  CODE_IN2 VSS VSS VDD VDD code_in2_in sky130_fd_sc_hd__clkbuf_1
+xcode1  CODE_IN1 VSS VSS VDD VDD code_in1_in sky130_fd_sc_hd__clkbuf_1
+xcode0  CODE_IN0 VSS VSS VDD VDD code_in0_in sky130_fd_sc_hd__clkbuf_1
 
-cclock vco_clock VSS 3f $ wire and divider flop clock pin
-cdummy vco_dummy VSS 3f $ wire, matched to the I side
+cref    ref_in      VSS 1f $ wire
+crst    rst_n_in    VSS 1f $ wire
+cstart  start_in    VSS 1f $ wire
+cload   load_in     VSS 1f $ wire
+ccode4  code_in4_in VSS 1f $ wire
+ccode3  code_in3_in VSS 1f $ wire
+ccode2  code_in2_in VSS 1f $ wire
+ccode1  code_in1_in VSS 1f $ wire
+ccode0  code_in0_in VSS 1f $ wire
 
-* ------------------------------------------------------------------------------
-* Inputs to the RTL
-* ------------------------------------------------------------------------------
-
-aclock [vco_clock] [vco_bit] to_logic
-ainputs [REF RST_N START LOAD CODE_IN4 CODE_IN3 CODE_IN2 CODE_IN1 CODE_IN0]
-+ [ref_bit rst_n_bit start_bit load_bit
+ainputs [VCO ref_in rst_n_in start_in load_in
++ code_in4_in code_in3_in code_in2_in code_in1_in code_in0_in]
++ [vco_bit ref_bit rst_n_bit start_bit load_bit
 + code_in4_bit code_in3_bit code_in2_bit code_in1_bit code_in0_bit] to_logic
 
 * ------------------------------------------------------------------------------
 * RTL
 * ------------------------------------------------------------------------------
 
-* Ports map by order: inputs, then outputs, each vector MSB first.
+* Ports map by order: inputs, then outputs, each vector MSB first. The output
+* delay is kept above the bench's largest time step, so an output never lands
+* before the step that carried its input, and no step is cut back for it.
 artl [ref_bit rst_n_bit vco_bit start_bit load_bit
 + code_in4_bit code_in3_bit code_in2_bit code_in1_bit code_in0_bit]
-+ [en_bit trim4_bit trim3_bit trim2_bit trim1_bit trim0_bit done_bit error_bit
++ [en_bit trim4_bit trim3_bit trim2_bit trim1_bit trim0_bit
++ done_bit error_bit range_bit
 + code4_bit code3_bit code2_bit code1_bit code0_bit
 + count7_bit count6_bit count5_bit count4_bit
 + count3_bit count2_bit count1_bit count0_bit] aveloq_trim_rtl
 
 .model aveloq_trim_rtl d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/aveloq_trim.vvp"] delay=10p
++ sim_args=["$ROOT/build/rtl/aveloq_trim.vvp"] delay=100p
 
 * ------------------------------------------------------------------------------
 * EN and TRIM drivers
@@ -70,10 +82,10 @@ ctrim0 trim0_drive VSS 1f $ wire
 * Tester read-back
 * ------------------------------------------------------------------------------
 
-astatus [done_bit error_bit code4_bit code3_bit code2_bit code1_bit code0_bit
+astatus [done_bit error_bit range_bit code4_bit code3_bit code2_bit code1_bit code0_bit
 + count7_bit count6_bit count5_bit count4_bit
 + count3_bit count2_bit count1_bit count0_bit]
-+ [DONE ERROR CODE4 CODE3 CODE2 CODE1 CODE0
++ [DONE ERROR RANGE CODE4 CODE3 CODE2 CODE1 CODE0
 + COUNT7 COUNT6 COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0] to_pin
 
 * ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ module aveloq_trim (
     output logic [4:0] TRIM,
     output logic       DONE,
     output logic       ERROR,
+    output logic       RANGE,
     output logic [4:0] CODE,
     output logic [7:0] COUNT
 );
@@ -23,6 +24,7 @@ module aveloq_trim (
     localparam logic [4:0] CODE_TOP    = 5'd31;
     localparam logic [4:0] BIT_FIRST   = 5'b10000;
     localparam logic [9:0] TARGET_X4   = 10'd807;
+    localparam logic [9:0] RANGE_X4    = 10'd16;    // 2 % of 807
     localparam logic [7:0] COUNT_STALL = 8'd64;
     localparam logic [7:0] COUNT_FULL  = 8'd255;
 
@@ -38,6 +40,7 @@ module aveloq_trim (
         return (scaled > TARGET_X4) ? scaled - TARGET_X4 : TARGET_X4 - scaled;
     endfunction
 
+    logic       reset_meta, reset_n;
     logic       busy;
     logic       loading;
     logic [3:0] step;
@@ -61,10 +64,18 @@ module aveloq_trim (
     logic [4:0]      trial_valid;
 
     // ==========================================================================
+    // Reset synchroniser
+    // ==========================================================================
+
+    always_ff @(posedge REF or negedge RST_N)
+        if (!RST_N) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
+
+    // ==========================================================================
     // VCO/2 counter
     // ==========================================================================
 
-    // This side is reset by EN_VCO low rather than by RST_N. EN_VCO rises
+    // This side is reset by EN_VCO low rather than by reset_n. EN_VCO rises
     // before the ring starts, so the release is safe, and its fall from
     // unknown gives d_cosim a reset edge when RST_N is already low at time 0.
     always_ff @(posedge VCO or negedge EN_VCO)
@@ -101,8 +112,8 @@ module aveloq_trim (
     assign start_request = start_sample && !start_last;
     assign load_request  = load_sample && !load_last;
 
-    always_ff @(posedge REF or negedge RST_N)
-        if (!RST_N) begin
+    always_ff @(posedge REF or negedge reset_n)
+        if (!reset_n) begin
             busy    <= 1'b0;
             loading <= 1'b0;
             step    <= 4'd0;
@@ -181,13 +192,14 @@ module aveloq_trim (
 
     // START, LOAD and CODE_IN get one flop each on this edge and are used at the
     // next rising edge, which leaves half a REF period for metastability to
-    // resolve. CODE_IN must be stable before LOAD rises.
-    always_ff @(negedge REF or negedge RST_N)
-        if (!RST_N) begin
-            start_sample   <= 1'b0;
-            start_last     <= 1'b0;
-            load_sample    <= 1'b0;
-            load_last      <= 1'b0;
+    // resolve. CODE_IN must be stable before LOAD rises. The START and LOAD
+    // flops reset high, so a request held through reset is not taken as an edge.
+    always_ff @(negedge REF or negedge reset_n)
+        if (!reset_n) begin
+            start_sample   <= 1'b1;
+            start_last     <= 1'b1;
+            load_sample    <= 1'b1;
+            load_last      <= 1'b1;
             code_in_sample <= 5'd0;
             toggle_ref     <= 1'b0;
             phase          <= PHASE_SAR;
@@ -200,6 +212,7 @@ module aveloq_trim (
             COUNT          <= 8'd0;
             DONE           <= 1'b0;
             ERROR          <= 1'b0;
+            RANGE          <= 1'b0;
         end else begin
             start_sample   <= START;
             start_last     <= start_sample;
@@ -210,6 +223,7 @@ module aveloq_trim (
             if (busy && step == 4'd0) begin
                 DONE        <= 1'b0;
                 ERROR       <= 1'b0;
+                RANGE       <= 1'b0;
                 toggle_ref  <= close_toggle;
                 trial_valid <= 5'd0;
                 if (loading) begin
@@ -254,7 +268,10 @@ module aveloq_trim (
                             TRIM  <= chosen_code;
                             phase <= PHASE_FINAL;
                         end
-                        default: DONE <= 1'b1;
+                        default: begin
+                            DONE  <= 1'b1;
+                            RANGE <= !loading && distance(count) > RANGE_X4;
+                        end
                     endcase
                 end
             end

@@ -20,6 +20,7 @@ module tb_aveloq_trim;
     wire  [4:0] TRIM;
     wire        DONE;
     wire        ERROR;
+    wire        RANGE;
     wire  [4:0] CODE;
     wire  [7:0] COUNT;
 
@@ -34,6 +35,7 @@ module tb_aveloq_trim;
         .TRIM    (TRIM),
         .DONE    (DONE),
         .ERROR   (ERROR),
+        .RANGE   (RANGE),
         .CODE    (CODE),
         .COUNT   (COUNT)
     );
@@ -119,6 +121,11 @@ module tb_aveloq_trim;
         return (value > 255.0) ? 255.0 : value;
     endfunction
 
+    // 2 % of 807 is 16.14, and 4 x COUNT - 807 is always odd
+    function automatic bit out_of_range(input real count);
+        return magnitude(4.0 * count - 807.0) > 16.14;
+    endfunction
+
     // ==========================================================================
     // Unknown-output monitor
     // ==========================================================================
@@ -129,8 +136,8 @@ module tb_aveloq_trim;
     // The outputs are gathered into one vector first, because this Icarus
     // build misreads $isunknown on a concatenation.
     function automatic bit outputs_unknown();
-        logic [25:0] outputs;
-        outputs = {EN_VCO, TRIM, DONE, ERROR, CODE, COUNT};
+        logic [26:0] outputs;
+        outputs = {EN_VCO, TRIM, DONE, ERROR, RANGE, CODE, COUNT};
         return $isunknown(outputs);
     endfunction
 
@@ -142,12 +149,14 @@ module tb_aveloq_trim;
     // Stimulus tasks
     // ==========================================================================
 
+    // The logic leaves reset on the second rising edge of REF after RST_N rises.
     task automatic apply_reset();
         @(posedge REF);
         #200;
         RST_N = 1'b0;
         #1000;
         RST_N = 1'b1;
+        repeat (2) @(posedge REF);
     endtask
 
     // The request is raised 20 ns before a falling edge of REF, which samples
@@ -189,11 +198,16 @@ module tb_aveloq_trim;
         real sample_ns;
         bit  finished;
         int  expected;
+        bit  flagged;
         pulse(1'b0, 5'd0, sample_ns);
         wait_done(sample_ns, elapsed_us, finished);
         expected = nearest_code();
+        flagged  = out_of_range(expected_count(expected));
         check(finished, {name, ": DONE rises"});
         check(ERROR === 1'b0, {name, ": ERROR low"});
+        check(RANGE === flagged,
+              $sformatf("%s: RANGE %b for %0.1f MHz", name, RANGE,
+                        line_mhz(expected)));
         check(CODE === expected[4:0],
               $sformatf("%s: CODE %0d, nearest %0d", name, CODE, expected));
         check(TRIM === CODE, $sformatf("%s: TRIM %0d holds CODE", name, TRIM));
@@ -204,8 +218,12 @@ module tb_aveloq_trim;
         check(elapsed_us <= limit_us,
               $sformatf("%s: %0.2f us to DONE, limit %0.1f", name, elapsed_us,
                         limit_us));
-        $display("%-24s code %2d  count %3d  %5.2f us", name, CODE, COUNT,
-                 elapsed_us);
+        if (RANGE === 1'b1)
+            $display("%-24s code %2d  count %3d  %5.2f us  range", name, CODE,
+                     COUNT, elapsed_us);
+        else
+            $display("%-24s code %2d  count %3d  %5.2f us", name, CODE, COUNT,
+                     elapsed_us);
     endtask
 
     task automatic expect_stall(input string name, input logic [4:0] stalled_code,
@@ -216,6 +234,7 @@ module tb_aveloq_trim;
         wait_done(sample_ns, elapsed_us, finished);
         check(finished, {name, ": DONE rises"});
         check(ERROR === 1'b1, {name, ": ERROR high"});
+        check(RANGE === 1'b0, {name, ": RANGE low"});
         check(CODE === stalled_code,
               $sformatf("%s: CODE %0d, stalled at %0d", name, CODE, stalled_code));
         check(TRIM === stalled_code, $sformatf("%s: TRIM %0d", name, TRIM));
@@ -253,8 +272,8 @@ module tb_aveloq_trim;
         #1;
         check(!outputs_unknown(), "reset: outputs known");
         check(TRIM === 5'd16 && CODE === 5'd16, "reset: TRIM and CODE are 16");
-        check(EN_VCO === 1'b0 && DONE === 1'b0 && ERROR === 1'b0,
-              "reset: EN_VCO, DONE and ERROR low");
+        check(EN_VCO === 1'b0 && DONE === 1'b0 && ERROR === 1'b0 &&
+              RANGE === 1'b0, "reset: EN_VCO, DONE, ERROR and RANGE low");
         check(COUNT === 8'd0, "reset: COUNT is 0");
         #1200;
         RST_N      = 1'b1;
@@ -283,6 +302,25 @@ module tb_aveloq_trim;
         set_line(520.0, 1.0, 0.0, NO_STALL, NO_STALL);
         search("saturated counts", 15.0, elapsed_us);
 
+        // Range ends and 2 % limits
+        set_line(430.0, 6.0, 0.0, NO_STALL, NO_STALL);
+        search("code 0 too fast", 15.0, elapsed_us);
+
+        set_line(200.0, 5.0, 0.0, NO_STALL, NO_STALL);
+        search("code 31 too slow", 13.0, elapsed_us);
+
+        set_line(366.0, 1.0, 0.0, NO_STALL, NO_STALL);
+        search("397.0 MHz at code 31", 13.0, elapsed_us);
+
+        set_line(363.0, 1.0, 0.0, NO_STALL, NO_STALL);
+        search("394.0 MHz at code 31", 13.0, elapsed_us);
+
+        set_line(409.5, 1.0, 0.0, NO_STALL, NO_STALL);
+        search("409.5 MHz at code 0", 15.0, elapsed_us);
+
+        set_line(412.5, 1.0, 0.0, NO_STALL, NO_STALL);
+        search("412.5 MHz at code 0", 15.0, elapsed_us);
+
         // LOAD after DONE
         set_line(300.0, 200.0 / 31.0, 0.0, NO_STALL, NO_STALL);
         search("line 300-500 MHz again", 13.0, elapsed_us);
@@ -292,7 +330,7 @@ module tb_aveloq_trim;
               $sformatf("load: TRIM %0d, CODE %0d", TRIM, CODE));
         check(magnitude(real'(COUNT) - expected_count(7)) < 1.0,
               $sformatf("load: COUNT %0d for %0.2f", COUNT, expected_count(7)));
-        check(ERROR === 1'b0, "load: ERROR low");
+        check(ERROR === 1'b0 && RANGE === 1'b0, "load: ERROR and RANGE low");
         check(elapsed_us <= 3.0, $sformatf("load: %0.2f us to DONE", elapsed_us));
         $display("%-24s code %2d  count %3d  %5.2f us", "load 7", CODE, COUNT,
                  elapsed_us);
@@ -315,6 +353,49 @@ module tb_aveloq_trim;
         check(magnitude(elapsed_us - reference_us) < 0.001,
               $sformatf("START, LOAD in search: %0.2f us, undisturbed %0.2f",
                         elapsed_us, reference_us));
+
+        // START and LOAD across reset
+        set_line(300.0, 200.0 / 31.0, 0.0, NO_STALL, NO_STALL);
+        @(posedge REF);
+        #200;
+        START = 1'b1;
+        RST_N = 1'b0;
+        #1000;
+        RST_N = 1'b1;
+        repeat (6) @(posedge REF);
+        check(EN_VCO === 1'b0 && DONE === 1'b0,
+              "START held through reset: no search");
+        START = 1'b0;
+        search("search after held START", 13.0, elapsed_us);
+
+        @(posedge REF);
+        #200;
+        LOAD  = 1'b1;
+        RST_N = 1'b0;
+        #1000;
+        RST_N = 1'b1;
+        repeat (6) @(posedge REF);
+        check(EN_VCO === 1'b0 && DONE === 1'b0 && TRIM === 5'd16,
+              "LOAD held through reset: no load");
+        LOAD = 1'b0;
+
+        // START raised between the first REF falling edge after RST_N and the
+        // synchronised release, where a single flop would already have sampled
+        // it low
+        @(posedge REF);
+        #200;
+        RST_N = 1'b0;
+        #1000;
+        RST_N = 1'b1;
+        @(posedge REF);
+        #700;
+        START = 1'b1;
+        #3000;
+        START = 1'b0;
+        repeat (2) @(posedge REF);
+        check(EN_VCO === 1'b0 && DONE === 1'b0,
+              "START before the synchronised release: ignored");
+        search("search after early START", 13.0, elapsed_us);
 
         // Stalled and slow rings
         apply_reset();
@@ -384,7 +465,8 @@ module tb_aveloq_trim;
         #1;
         check(!outputs_unknown() &&
               TRIM === 5'd16 && CODE === 5'd16 && COUNT === 8'd0 &&
-              EN_VCO === 1'b0 && DONE === 1'b0 && ERROR === 1'b0,
+              EN_VCO === 1'b0 && DONE === 1'b0 && ERROR === 1'b0 &&
+              RANGE === 1'b0,
               "reset in a search: reset values");
         #1000;
         RST_N = 1'b1;
