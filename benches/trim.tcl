@@ -18,14 +18,14 @@ set target  403.5e6
 set sample   2.6e-6
 set deadline [expr {$sample + 15.0e-6 + 0.1e-6}]
 
-# Each tuning point after DONE settles, then is counted. The VBP loop and the
-# loop filter settle to 0.05 % within 0.15 us of a 0.3 V step at tt.
+# Each tuning point after DONE settles, then is counted. At tt every point is
+# within 0.02 % of its final frequency 0.2 us after its step.
 set settle  0.2e-6
 set window  0.15e-6
 set points  {1.1 1.2 0.9 0.8}
 
-# step cap, 1/40 of the LO period
-set tmax    62.5e-12
+# step cap, 1/35 of the LO period
+set tmax    70e-12
 set stop    [expr {$deadline + [llength $points] * ($settle + $window) + 0.1e-6}]
 
 proc write_file {path text} {

@@ -45,7 +45,7 @@ ainputs [VCO ref_in rst_n_in start_in load_in
 * Ports map by order: inputs, then outputs, each vector MSB first. d_cosim cuts
 * a step back when an output falls more than its delay before the step's end,
 * and one such cut made the Icarus shim report a time reversal. The delay is
-* therefore kept above the bench's step cap of 62.5 ps.
+* therefore kept above the bench's step cap of 70 ps.
 artl [ref_bit rst_n_bit vco_bit start_bit load_bit
 + code_in4_bit code_in3_bit code_in2_bit code_in1_bit code_in0_bit]
 + [en_bit trim4_bit trim3_bit trim2_bit trim1_bit trim0_bit
