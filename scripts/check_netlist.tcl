@@ -108,7 +108,7 @@ proc ::netlist::instances {path} {
 proc ::netlist::junctions {width fingers} {
     variable diffusion
 
-    set finger [expr {$width / $fingers}]
+    set finger [expr {double($width) / $fingers}]
     set drain  [expr {($fingers + 1) / 2}]
     set source [expr {($fingers + 2) / 2}]
     return [dict create \

@@ -1,172 +1,281 @@
 * ==============================================================================
-* aveloq_bias.spice   Replica-bias generator with VBP reference
+* aveloq_bias.spice   Replica-bias generator with R-referenced load current
 * ==============================================================================
-* Two loops. The first drives VBN until the replica half-cell's low level RN
-* equals VCTRL. The second drives VG until VTUNE sits across a res_high_po, and
-* mirrors that current into the diode that makes VBP. Each loop leaves the block
-* at its amplifier (VBN, VG) and returns at the devices it drives (VBNR, VGR);
-* the core joins the pairs, and the loop testbench opens them.
+* Four loops hold the ring at VCTRL. The reference loop sets
+* I1 = (VTUNE - V_OFF) / R1, with V_OFF a share of an NMOS gate voltage,
+* and two unit arrays scale I1 by (45 + code) / 45 into the load replica and,
+* at 0.6 of that, into the diode replica. The shift loop holds the diode
+* replica at VCTRL, the VBP loop the load replica, and the VBN loop the low
+* level of the replica half-cell. Each loop can be opened between its replica
+* node and the amplifier input (NB/NBS, DR/DRS, LR/LRS, RN/RNS); the core joins
+* the pairs.
 
-.include aveloq_slice.spice
+.include aveloq_shift.spice
+.include aveloq_amp.spice
 
-.subckt aveloq_bias VDD VSS VCTRL EN ENB VBN VBNR VBP VG VGR VNW REL
-+ T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
+.subckt aveloq_bias VDD VSS VCTRL EN ENB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
++ GT4 GT3 GT2 GT1 GT0 VBN VBP ISN ISP REL NB NBS DR DRS LR LRS RN RNS
 
-* ------------------------------------------------------------------ enable inverter
-xeninvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xeninvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ------------------------------------------------------------------ replica half-cell
-* one side of aveloq_cell in its low state: input on, cross-coupled device off
-xrin    RN    VDD  RTAIL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrtail  RTAIL VBNR VSS   VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrcc    RN    VDD  VDD   VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
-xrbd    RN    RN   VDD   VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
-xrbt    RN    VBP  VDD   VDD sky130_fd_pr__pfet_01v8 w=4.86 l=0.15
-+ ad=1.41 as=1.41 pd=10.3 ps=10.3
-
-* replica slices, weighted as in the cell
-xs01    VDD  VDD  RN   VDD GT0 aveloq_slice
-xs11    VDD  VDD  RN   VDD GT1 aveloq_slice
-xs12    VDD  VDD  RN   VDD GT1 aveloq_slice
-xs21    VDD  VDD  RN   GD2 GT2 aveloq_slice
-xs31    VDD  VDD  RN   GD3 GT3 aveloq_slice
-xs32    VDD  VDD  RN   GD3 GT3 aveloq_slice
-xs41    VDD  VDD  RN   GD4 GT4 aveloq_slice
-xs42    VDD  VDD  RN   GD4 GT4 aveloq_slice
-xs43    VDD  VDD  RN   GD4 GT4 aveloq_slice
-xs44    VDD  VDD  RN   GD4 GT4 aveloq_slice
-
-* replica gate switches
-xgd2n   RN  T2  GD2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2p   RN  TB2 GD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd2u   VDD T2  GD2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3n   RN  T3  GD3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3p   RN  TB3 GD3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd3u   VDD T3  GD3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4n   RN  T4  GD4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4p   RN  TB4 GD4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgd4u   VDD T4  GD4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt0n   VBP T0  GT0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt0p   VBP TB0 GT0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt0u   VDD T0  GT0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1n   VBP T1  GT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1p   VBP TB1 GT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt1u   VDD T1  GT1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2n   VBP T2  GT2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2p   VBP TB2 GT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt2u   VDD T2  GT2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3n   VBP T3  GT3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3p   VBP TB3 GT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt3u   VDD T3  GT3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4n   VBP T4  GT4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4p   VBP TB4 GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xgt4u   VDD T4  GT4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------ amplifier bias
-* self-biased from VBN, with a floor mirrored from the res_high_po reference
-xmpb    VBPA VBPA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a twentieth of a ring tail, with the tail's length so that it tracks it
-xmnbn   VBPA VBN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmnbr   VBPA VGR  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------ VBN amplifier
-* PMOS pair in weak inversion, so inputs down to VCTRL = 0.42 V still work.
-* Short PMOS throughout, since the kit's |Vtp| rises steeply above L = 0.15 um.
-xa1t    A1S  VBPA VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa1m1   A1D  RN    A1S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1m2   VBN  VCTRL A1S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa1m3   A1D  A1D  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa1m4   VBN  A1D  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------ VBP reference
-* 83 kohm puts 12 uA through the reference at VTUNE = 1.0 V
-xrref1  VDD  NR1 VSS sky130_fd_pr__res_high_po w=0.35 l=44.5
-xrref2  NR1  NA  VSS sky130_fd_pr__res_high_po w=0.35 l=44.5
-xmna    NA   VGR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb    VBP  VGR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* unit tuning geometry at 6 uA/um
-xmpref  VBP  VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ------------------------------------------------------------------ VBP amplifier
-xa2t    A2S  VBPA VDD  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xa2m1   A2D  NA    A2S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2m2   VG   VCTRL A2S VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xa2m3   A2D  A2D  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xa2m4   VG   A2D  VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* ------------------------------------------------------------------ n-well bias
-* forward bias for the cross-coupled pairs: one PMOS VSG at 1.5 uA, which
-* grows at the slow corner where the threshold is highest
-xpnw    VNW  VNW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnnw    VNW  VGR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ==============================================================================
+* Amplifier bias and start-up
+* ==============================================================================
+* A fifth of I1 biases every amplifier through ISP, so the amplifiers and the
+* reference loop can both sit dead at zero current.
+xmamp   ISP   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=9 l=4
++ ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 0.5 um long, so the amplifier tails copy it although their drains differ;
+* wide, so VSG stays below 0.95 V at ss, 0 C and 1.62 V
+xp2     ISP   ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------ start-up
-* Sensed between the reference node NA and VBN. While either loop is dead, NA
-* sits near VDD or VBN near ground; once both hold, NA = VCTRL lies below VBN
-* and the PMOS is off. The PMOS has its own n-well at NA, to avoid body effect.
-* The same node holds the ring's release, so the ring waits for the bias. The
-* PMOS is small, because its well and junctions load the reference node.
-xmps    REL  VBN   NA  NA  sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmns    VBPA REL   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrsu    REL  VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=1075
+* The detector conducts while NB sits above VCTRL, that is while the
+* reference loop is dead. It pulls ISP down, which turns on every amplifier
+* tail, and it holds the ring through REL. Its well is at NB, so it has no
+* body effect; the switch in its source stops it while EN is low.
+xsu_en  NS    ENB   NB    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_p   REL   VCTRL NS    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_n   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 Mohm lets REL fall once the detector is off
+xrsu    REL   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=1075
 
-* ------------------------------------------------------------------ enable
-xenvbn  VBN  ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenvg   VG   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenrel  REL  ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenvbpa VBPA EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenvbp  VBP  EN  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ==============================================================================
+* Reference
+* ==============================================================================
+* NB is held at VCTRL. The divider from NA to the follower's source NF puts NB
+* a share of VGS(MF) below NA, and its own current also flows in R1, so the
+* base current is (VTUNE - V_OFF) / R1 with V_OFF = VGS(MF) (RA + R1) /
+* (RA + RB), about 0.35 V. A share of a gate voltage does not follow VDD.
+* 14.7 kohm, 43 uA at VTUNE = 1.0 V
+xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=45
+xmf     VDD   NA    NF    VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=4
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+* 177 kohm and 123 kohm
+xra     NA    NB    VSS  sky130_fd_pr__res_high_po w=0.35 l=177
+xrb     NB    NF    VSS  sky130_fd_pr__res_high_po w=0.35 l=123
+xaref   VDD VSS NBS VCTRL ISP VGR aveloq_amp
+* the load unit, 45 times as wide
+xmref   NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=45 l=4
++ ad=13.05 as=13.05 pd=90.58 ps=90.58
+
+* ------------------------------------------------------------------ code arrays
+* 45 + code units into the load replica and 45 + code units of 0.6 into the
+* diode replica; 1/4 units keep the
+* 15-to-16 step within a seventh of a unit at one sigma. Each bit's unit gates
+* see VGR when set and VSS when not.
+xlbase  LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=45 l=4
++ ad=13.05 as=13.05 pd=90.58 ps=90.58
+xdbase  DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=27 l=4
++ ad=7.83 as=7.83 pd=54.58 ps=54.58
+xl0_1   LR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd0_1   DR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xl1_1   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1_2   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd1_1   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd1_2   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xl2_1   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2_2   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2_3   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2_4   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd2_1   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd2_2   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd2_3   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd2_4   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xl3_1   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_2   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_3   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_4   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_5   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_6   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_7   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3_8   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3_1   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_2   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_3   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_4   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_5   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_6   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_7   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd3_8   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xl4_1   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_2   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_3   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_4   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_5   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_6   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_7   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_8   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_9   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_10  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_11  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_12  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_13  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_14  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_15  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4_16  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4_1   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_2   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_3   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_4   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_5   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_6   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_7   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_8   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_9   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_10  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_11  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_12  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_13  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_14  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_15  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xd4_16  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+xcg0n   VGR   T0    CG0   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg0p   VGR   TB0   CG0   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg0d   CG0   TB0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg1n   VGR   T1    CG1   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg1p   VGR   TB1   CG1   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg1d   CG1   TB1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg2n   VGR   T2    CG2   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg2p   VGR   TB2   CG2   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg2d   CG2   TB2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg3n   VGR   T3    CG3   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg3p   VGR   TB3   CG3   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg3d   CG3   TB3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg4n   VGR   T4    CG4   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg4p   VGR   TB4   CG4   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcg4d   CG4   TB4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ==============================================================================
+* Replicas at a quarter of a ring side
+* ==============================================================================
+* load replica: base diode and base tuning load
+xldr    LR    GLR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xshl    VDD VSS LR GLR ISN ISP aveloq_shift
+xltr    LR    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+* diode replica: base diode alone
+xddr    DR    GDR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xshd    VDD VSS DR GDR ISN ISP aveloq_shift
+
+* ==============================================================================
+* Replica half-cell at half a ring side
+* ==============================================================================
+* input on and cross-coupled device off, as one side of a cell in its low
+* state, with two of each four fingers
+xrin1   RN    VDD   RT    VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrin2   RN    VDD   RT    VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xrtail1 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrtail2 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrd1    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xrd2    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xshr    VDD VSS RN GRN ISN ISP aveloq_shift
+xrt1    RN    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xrt2    RN    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xrcc1   RN    GRH   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xrcc2   RN    GRH   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xshh    VDD VSS VDD GRH ISN ISP aveloq_shift
+* one finger of each slice unit, weighted as in the cell
+xrs0_1  RN    GT0   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs1_1  RN    GT1   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs1_2  RN    GT1   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2_1  RN    GT2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2_2  RN    GT2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2_3  RN    GT2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs2_4  RN    GT2   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_1  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_2  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_3  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_4  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_5  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_6  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_7  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs3_8  RN    GT3   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_1  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_2  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_3  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_4  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_5  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_6  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_7  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_8  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_9  RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_10 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_11 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_12 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_13 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_14 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_15 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrs4_16 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ==============================================================================
+* Loop amplifiers
+* ==============================================================================
+* shift loop: DR above VCTRL means the diode is too strong, so ISN falls
+xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
+* VBP loop: LR above VCTRL means the load is too strong, so less current
+* flows in the VBP diode and VBP rises
+xaload  VDD VSS VCTRL LRS ISP VGP aveloq_amp
+xmgp    VBP   VGP   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* a quarter of the base tuning load, so VBP sits where the ring needs it
+xpbp    VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+* VBN loop: RN above VCTRL means the tail carries too little
+xatail  VDD VSS RNS VCTRL ISP VBN aveloq_amp
 
 * ------------------------------------------------------------------ loop capacitors
-* VBN to ground and VBP to VDD, so each bias holds its device current when VDD steps
-xcvbn   VBN VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvbp   VBP VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* dominant pole of the VBP loop, which crosses below the pole at NA
-xcvg    VG  VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* dominant poles; VBP's own pole sits on the ring's tuning gates
+xcgr    VGR   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcisn   ISN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgp    VGP   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvbp   VBP   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcvbn   VBN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ==============================================================================
+* Enable
+* ==============================================================================
+* EN low stops every current: the amplifiers, the reference, the shift,
+* the tails and the VBP diode, and keeps the start-up from injecting
+xen_isp ISP   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_vgr VGR   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_isn ISN   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_vgp VGP   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_vbn VBN   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_vbp VBP   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_rel REL   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------ wire
+cwnf    NF    VSS 2f
+cwns    NS    VSS 1f
+cwisp   ISP   VSS 5f
+cwrel   REL   VSS 2f
+cwna    NA    VSS 3f
+cwnb    NB    VSS 2f
+cwlr    LR    VSS 3f
+cwdr    DR    VSS 3f
 cwrn    RN    VSS 3f
-cwvnw   VNW   VSS 5f
-cwrtail RTAIL VSS 1f
-cwvbpa  VBPA  VSS 2f
-cwa1s   A1S   VSS 1f
-cwa1d   A1D   VSS 1f
-cwa2s   A2S   VSS 1f
-cwa2d   A2D   VSS 1f
-cwna    NA    VSS 2f
-cwnr1   NR1   VSS 1f
-cwgd2   GD2   VSS 1f
-cwgd3   GD3   VSS 1f
-cwgd4   GD4   VSS 1f
-cwgt0   GT0   VSS 2f
-cwgt1   GT1   VSS 2f
-cwgt2   GT2   VSS 2f
-cwgt3   GT3   VSS 2f
-cwgt4   GT4   VSS 2f
+cwrt    RT    VSS 2f
+cwvgr   VGR   VSS 5f
+cwvgp   VGP   VSS 2f
+cwisn   ISN   VSS 10f
+cwvbp   VBP   VSS 10f
+cwvbn   VBN   VSS 10f
+cwcg0  CG0   VSS 3f
+cwcg1  CG1   VSS 3f
+cwcg2  CG2   VSS 3f
+cwcg3  CG3   VSS 3f
+cwcg4  CG4   VSS 3f
 
 .ends aveloq_bias

@@ -3,7 +3,9 @@
 * ==============================================================================
 * OUTP - OUTN follows INP - INN. Each side carries a diode and the
 * cross-coupled device on shifted gates (GP, GN), the base tuning load on VBP,
-* and five binary trim weights of the unit slice on GT4 to GT0.
+* and five binary trim weights of the unit slice on GT4 to GT0. Every device is
+* four fingers of the replica's device, written as four instances, so the
+* replicas copy it finger for finger and each finger draws its own mismatch.
 
 .include aveloq_slice.spice
 .include aveloq_shift.spice
@@ -13,41 +15,94 @@
 * ------------------------------------------------------------------ input pair
 * W/L 25 steers the whole tail with a 0.4 V input swing; the gate area is
 * most of the ring's node capacitance, so the frequency tracks the oxide
-xinp    OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=18 l=0.72
-+ ad=5.22 as=5.22 pd=36.58 ps=36.58
-xinn    OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=18 l=0.72
-+ ad=5.22 as=5.22 pd=36.58 ps=36.58
+xinp1   OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinp2   OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinp3   OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinp4   OUTN  INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinn1   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinn2   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinn3   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xinn4   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
++ ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * ------------------------------------------------------------------ tail
 * wide for a 0.2 V saturation voltage at ss and 1.62 V, long to match
-xtail   TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=40 l=1
-+ ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtail1  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail2  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail3  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtail4  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------ cross-coupled pair
 * ten times the diode, so it regenerates at the crossing; gates shifted
 * with the diodes so both keep one effective threshold
-xccp    OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=22.7 l=0.15
-+ ad=6.583 as=6.583 pd=45.98 ps=45.98
-xccn    OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=22.7 l=0.15
-+ ad=6.583 as=6.583 pd=45.98 ps=45.98
+xccp1   OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccp2   OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccp3   OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccp4   OUTP  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccn1   OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccn2   OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccn3   OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
+xccn4   OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
++ ad=1.644 as=1.644 pd=11.92 ps=11.92
 
 * ------------------------------------------------------------------ diodes
-* 3/4 of the base load current at the swing bottom; small enough that the
-* shift stays positive at ff, 85 C and VTUNE = 1.2 V
-xdp     OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.27 l=0.15
-+ ad=0.6583 as=0.6583 pd=5.12 ps=5.12
-xdn     OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.27 l=0.15
-+ ad=0.6583 as=0.6583 pd=5.12 ps=5.12
+* 0.6 of the base load current at the swing bottom
+xdp1    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdp2    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdp3    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdp4    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdn1    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdn2    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdn3    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xdn4    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
++ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 xshp    VDD   VSS   OUTP  GP    ISN  ISP  aveloq_shift
 xshn    VDD   VSS   OUTN  GN    ISN  ISP  aveloq_shift
 
 * ------------------------------------------------------------------ base tuning load
-* 1/4 of the base load current; short, so it adds conductance at the
+* the rest of the base load current; short, so it adds conductance at the
 * swing bottom and the low level settles within a quarter period
-xtp     OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.7 l=0.15
-+ ad=1.653 as=1.653 pd=11.98 ps=11.98
-xtn     OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.7 l=0.15
-+ ad=1.653 as=1.653 pd=11.98 ps=11.98
+xtp1    OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtp2    OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtp3    OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtp4    OUTP  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtn1    OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtn2    OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtn3    OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xtn4    OUTN  VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 
 * ------------------------------------------------------------------ trim slices, OUTP
 xs4p1   VDD   OUTP  GT4  aveloq_slice

@@ -14,7 +14,7 @@ source [file join $here study_decks.tcl]
 
 lassign $argv attempt grid
 if {$attempt ni {well shift}} {
-    puts stderr "usage: tclsh benches/study/study.tcl well|shift \[locked|sweep|tuning\] \[key value ...\]"
+    puts stderr "usage: tclsh benches/study/study.tcl well|shift \[locked|window|tuning|sweep\] \[key value ...\]"
     exit 2
 }
 if {$grid eq ""} {
@@ -30,6 +30,11 @@ switch -- $grid {
         set corners {{ss high 0 1.62} {tt nom 27 1.8} {ff low 85 1.98}}
         set vtunes  {0.8 1.0 1.2}
         set codes   {0 16 31}
+    }
+    window {
+        set corners {{ss high 0 1.62} {tt nom 27 1.8} {ff low 85 1.98}}
+        set vtunes  {1.0}
+        set codes   {0 31}
     }
     tuning {
         set corners {{ss high 0 1.62} {tt nom 27 1.8} {ff low 85 1.98}}
@@ -83,13 +88,15 @@ foreach {key devices} {wdiode {xdp xdn} wcross {xccp xccn} wtune {xtp xtn}} {
     if {![dict exists $design $key]} {
         continue
     }
-    set width [dict get $design $key]
-    set area  [format %.4g [expr {0.29 * $width}]]
-    set perim [format %.4g [expr {2 * ($width + 0.29)}]]
+    set finger [expr {[dict get $design $key] / 4.0}]
+    set area   [format %.4g [expr {0.29 * $finger}]]
+    set perim  [format %.4g [expr {2 * ($finger + 0.29)}]]
     foreach device $devices {
-        set pattern [string map [list DEVICE $device] {(\nDEVICE\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+ )w=\S+( l=\S+\n\+ )ad=\S+ as=\S+ pd=\S+ ps=\S+}]
-        if {![regsub $pattern $cell "\\1w=$width\\2ad=$area as=$area pd=$perim ps=$perim" cell]} {
-            error "no device $device in aveloq_cell.spice"
+        for {set k 1} {$k <= 4} {incr k} {
+            set pattern [string map [list DEVICE $device$k] {(\nDEVICE\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+ )w=\S+( l=\S+\n\+ )ad=\S+ as=\S+ pd=\S+ ps=\S+}]
+            if {![regsub $pattern $cell "\\1w=$finger\\2ad=$area as=$area pd=$perim ps=$perim" cell]} {
+                error "no device $device$k in aveloq_cell.spice"
+            }
         }
     }
 }

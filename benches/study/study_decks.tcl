@@ -10,7 +10,7 @@ namespace eval ::study {}
 # voff_share: V_OFF as a share of an NMOS diode voltage at Iref/10
 # rref_l: length of the 1 um wide res_high_po reference
 proc ::study::defaults {attempt} {
-    set common {beta 0.6 n0 150 n1 45 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.27 wtune 5.7 wcross 22.7}
+    set common {beta 0.6 n0 150 n1 45 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.28 wtune 5.72 wcross 22.68 off_lr 0 off_dr 0 off_rn 0}
     if {$attempt eq "well"} {
         # the first cut's plain cell with the plan's n-well loop
         return [dict merge $common {wd 4 wt 5.7 wcc 22.7 fb_cold 0.6 fb_hot 0.4}]
@@ -52,10 +52,16 @@ proc ::study::header {process res temp} {
         ".temp $temp"] \n]
 }
 
-proc ::study::mos {name d g s b type w l} {
-    set area  [format %.4g [expr {0.29 * $w}]]
-    set perim [format %.4g [expr {2 * ($w + 0.29)}]]
-    return "$name $d $g $s $b sky130_fd_pr__${type}fet_01v8 w=$w l=$l ad=$area as=$area pd=$perim ps=$perim"
+proc ::study::mos {name d g s b type w l {nf 1}} {
+    set finger [expr {double($w) / $nf}]
+    set drain  [expr {($nf + 1) / 2}]
+    set source [expr {($nf + 2) / 2}]
+    set ad [format %.4g [expr {$drain * 0.29 * $finger}]]
+    set as [format %.4g [expr {$source * 0.29 * $finger}]]
+    set pd [format %.4g [expr {2 * $drain * ($finger + 0.29)}]]
+    set ps [format %.4g [expr {2 * $source * ($finger + 0.29)}]]
+    set fingers [expr {$nf > 1 ? " nf=$nf" : ""}]
+    return "$name $d $g $s $b sky130_fd_pr__${type}fet_01v8 w=$w l=$l$fingers ad=$ad as=$as pd=$pd ps=$ps"
 }
 
 # Integrator loop, settled by the initial operating point. The output is
@@ -65,6 +71,15 @@ proc ::study::loop {name out error gain low high} {
         "bx$name 0 x$name i = $gain*($error) - 1e-3*(v(x$name) > $high ? v(x$name)-($high) : 0) - 1e-3*(v(x$name) < $low ? v(x$name)-($low) : 0)" \
         "cx$name x$name 0 10p" \
         "b$name $out 0 v = max($low, min($high, v(x$name)))"] \n]
+}
+
+# Four finger instances of one device, as the cell draws its devices
+proc ::study::fingers {name d g s b type w l} {
+    set lines {}
+    for {set k 1} {$k <= 4} {incr k} {
+        lappend lines [mos $name$k $d $g $s $b $type [expr {$w / 4.0}] $l]
+    }
+    return [join $lines \n]
 }
 
 # ------------------------------------------------------------------ reference
@@ -101,36 +116,36 @@ proc ::study::deck_shift {root design point} {
     lappend lines [reference $design $point]
 
     # load replica: base diode (shifted) and base tuning load at VCTRL
-    lappend lines [mos xld lr glr vdd vdd p [dict get $design wdiode] 0.15]
+    lappend lines [fingers xld lr glr vdd vdd p [dict get $design wdiode] 0.15]
     lappend lines "xshl   vdd 0 lr glr isn isp aveloq_shift"
-    lappend lines [mos xlt lr vbp vdd vdd p [dict get $design wtune] 0.15]
+    lappend lines [fingers xlt lr vbp vdd vdd p [dict get $design wtune] 0.15]
     lappend lines "blr    lr 0 i = [expr {1.0 + double($code) / $n1}]*i(vrm)"
-    lappend lines [loop vbp vbp "v(lr)-v(vctrl)" 1e-4 0 $vdd]
+    lappend lines [loop vbp vbp "v(lr)-v(vctrl)-($off_lr)" 1e-4 0 $vdd]
 
     # diode replica: base diode alone carries beta of the base load current
-    lappend lines [mos xdd dr gdr vdd vdd p [dict get $design wdiode] 0.15]
+    lappend lines [fingers xdd dr gdr vdd vdd p [dict get $design wdiode] 0.15]
     lappend lines "xshd   vdd 0 dr gdr isn isp aveloq_shift"
     lappend lines "bdr    dr 0 i = [expr {$beta * (1.0 + double($code) / $n1)}]*i(vrm)"
-    lappend lines [loop isn isn "v(vctrl)-v(dr)" 2e-3 0 $vdd]
+    lappend lines [loop isn isn "v(vctrl)+($off_dr)-v(dr)" 2e-3 0 $vdd]
 
-    # fixed source bias of the shifters, 2 uA in each
-    lappend lines [mos xisp isp isp vdd vdd p 1 2]
-    lappend lines "iisp   isp 0 2u"
+    # source bias of the shifters as in the product: a 16/0.5 diode at 8 uA
+    lappend lines [mos xisp isp isp vdd vdd p 16 0.5]
+    lappend lines "iisp   isp 0 8u"
 
     # probe: diode current at the swing bottom, and unshifted for comparison
     lappend lines "vpr    vctrl pr 0"
-    lappend lines [mos xpd pr gpr vdd vdd p [dict get $design wdiode] 0.15]
+    lappend lines [fingers xpd pr gpr vdd vdd p [dict get $design wdiode] 0.15]
     lappend lines "xshp   vdd 0 pr gpr isn isp aveloq_shift"
     lappend lines "vpn    vctrl pn 0"
-    lappend lines [mos xpn pn pn vdd vdd p [dict get $design wdiode] 0.15]
+    lappend lines [fingers xpn pn pn vdd vdd p [dict get $design wdiode] 0.15]
 
     # replica half-cell: input on, cross-coupled device off, slices of the code
-    lappend lines [mos xrin rn vdd rt 0 n 18 0.72]
-    lappend lines [mos xrt rt vbn 0 0 n 40 1]
-    lappend lines [mos xrd rn grn vdd vdd p [dict get $design wdiode] 0.15]
+    lappend lines [fingers xrin rn vdd rt 0 n 18 0.72]
+    lappend lines [fingers xrt rt vbn 0 0 n 40 1]
+    lappend lines [fingers xrd rn grn vdd vdd p [dict get $design wdiode] 0.15]
     lappend lines "xshr   vdd 0 rn grn isn isp aveloq_shift"
-    lappend lines [mos xrtu rn vbp vdd vdd p [dict get $design wtune] 0.15]
-    lappend lines [mos xrcc rn grh vdd vdd p [dict get $design wcross] 0.15]
+    lappend lines [fingers xrtu rn vbp vdd vdd p [dict get $design wtune] 0.15]
+    lappend lines [fingers xrcc rn grh vdd vdd p [dict get $design wcross] 0.15]
     lappend lines "xshh   vdd 0 vdd grh isn isp aveloq_shift"
     for {set bit 0} {$bit < 5} {incr bit} {
         if {($code >> $bit) & 1} {
@@ -139,7 +154,7 @@ proc ::study::deck_shift {root design point} {
             }
         }
     }
-    lappend lines [loop vbn vbn "v(rn)-v(vctrl)" 1e-4 0 $vdd]
+    lappend lines [loop vbn vbn "v(rn)-v(vctrl)-($off_rn)" 1e-4 0 $vdd]
 
     # slice gates and the ring
     for {set bit 0} {$bit < 5} {incr bit} {
@@ -163,26 +178,26 @@ proc ::study::deck_well {root design point} {
     set lines {}
     lappend lines [reference $design $point]
 
-    lappend lines [mos xld lr lr vdd vnw p $wd 0.15]
-    lappend lines [mos xlt lr vbp vdd vnw p $wt 0.15]
+    lappend lines [fingers xld lr lr vdd vnw p $wd 0.15]
+    lappend lines [fingers xlt lr vbp vdd vnw p $wt 0.15]
     lappend lines "blr    lr 0 i = [expr {1.0 + double($code) / $n1}]*i(vrm)"
     lappend lines [loop vbp vbp "v(lr)-v(vctrl)" 1e-4 0 $vdd]
 
-    lappend lines [mos xdd dr dr vdd vnw p $wd 0.15]
+    lappend lines [fingers xdd dr dr vdd vnw p $wd 0.15]
     lappend lines "bdr    dr 0 i = [expr {$beta * (1.0 + double($code) / $n1)}]*i(vrm)"
     lappend lines [loop vnw vnw "v(dr)-v(vctrl)" 2e-3 [expr {$vdd - $fb}] $vdd]
     lappend lines "bisn   isn 0 v = v(vnw)"
 
     lappend lines "vpr    vctrl pr 0"
-    lappend lines [mos xpd pr pr vdd vnw p $wd 0.15]
+    lappend lines [fingers xpd pr pr vdd vnw p $wd 0.15]
     lappend lines "vpn    vctrl pn 0"
-    lappend lines [mos xpn pn pn vdd vdd p $wd 0.15]
+    lappend lines [fingers xpn pn pn vdd vdd p $wd 0.15]
 
     lappend lines [mos xrin rn vdd rt 0 n 10 0.4]
-    lappend lines [mos xrt rt vbn 0 0 n 40 1]
-    lappend lines [mos xrd rn rn vdd vnw p $wd 0.15]
-    lappend lines [mos xrtu rn vbp vdd vnw p $wts 0.15]
-    lappend lines [mos xrcc rn vdd vdd vnw p $wcc 0.15]
+    lappend lines [fingers xrt rt vbn 0 0 n 40 1]
+    lappend lines [fingers xrd rn rn vdd vnw p $wd 0.15]
+    lappend lines [fingers xrtu rn vbp vdd vnw p $wts 0.15]
+    lappend lines [fingers xrcc rn vdd vdd vnw p $wcc 0.15]
     lappend lines [loop vbn vbn "v(rn)-v(vctrl)" 1e-4 0 $vdd]
 
     lappend lines ".subckt wellcell inp inn outp outn vbn vbp vnw vdd"

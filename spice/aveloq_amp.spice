@@ -1,0 +1,28 @@
+* ==============================================================================
+* aveloq_amp.spice   Five-transistor loop amplifier with PMOS inputs
+* ==============================================================================
+* OUT rises with INA - INB. The inputs sit at VCTRL, from 0.42 to 1.18 V.
+
+.subckt aveloq_amp VDD VSS INA INB BIAS OUT
+
+* half the bias mirror, 2 uA
+xtail   TAIL  BIAS  VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* weak inversion, so VCTRL = 0.82 V still works at ss and 1.62 V, where the
+* tail is left with about 0.15 V; 0.3 um long for gain
+xina    DA    INA   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinb    OUT   INB   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* long mirror for output resistance
+xmira   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+cwtail  TAIL  VSS 1f
+cwda    DA    VSS 1f
+
+.ends aveloq_amp
