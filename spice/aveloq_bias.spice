@@ -3,8 +3,8 @@
 * ==============================================================================
 * Four loops hold the ring at VCTRL. The reference loop sets
 * I1 = (VTUNE - V_OFF) / R1, with V_OFF a share of an NMOS gate voltage,
-* and two unit arrays scale I1 by (45 + code) / 45 into the load replica and,
-* at 0.6 of that, into the diode replica. The shift loop holds the diode
+* and two unit arrays scale I1 by (36 + code) / 36 into the load replica and,
+* at 0.55 of that, into the diode replica. The shift loop holds the diode
 * replica at VCTRL, the VBP loop the load replica, and the VBN loop the low
 * level of the replica half-cell. Each loop can be opened between its replica
 * node and the amplifier input (NB/NBS, DR/DRS, LR/LRS, RN/RNS); the core joins
@@ -21,8 +21,8 @@
 * ==============================================================================
 * A fifth of I1 biases every amplifier through ISP, so the amplifiers and the
 * reference loop can both sit dead at zero current.
-xmamp   ISP   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=9 l=4
-+ ad=2.61 as=2.61 pd=18.58 ps=18.58
+xmamp   ISP   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=6.84 l=2
++ ad=1.984 as=1.984 pd=14.26 ps=14.26
 * 0.5 um long, so the amplifier tails copy it although their drains differ;
 * wide, so VSG stays below 0.95 V at ss, 0 C and 1.62 V
 xp2     ISP   ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -34,7 +34,8 @@ xp2     ISP   ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.6
 * body effect; the switch in its source stops it while EN is low.
 xsu_en  NS    ENB   NB    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsu_p   REL   VCTRL NS    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu_n   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsu_n   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 1 Mohm lets REL fall once the detector is off
 xrsu    REL   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=1075
 
@@ -48,87 +49,360 @@ xrsu    REL   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=1075
 * 14.7 kohm, 43 uA at VTUNE = 1.0 V
 xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=45
 xmf     VDD   NA    NF    VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=4
-+ ad=1.305 as=1.305 pd=9.58 ps=9.58
+xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
++ ad=0.9918 as=0.9918 pd=7.42 ps=7.42
 * 177 kohm and 123 kohm
 xra     NA    NB    VSS  sky130_fd_pr__res_high_po w=0.35 l=177
 xrb     NB    NF    VSS  sky130_fd_pr__res_high_po w=0.35 l=123
 xaref   VDD VSS NBS VCTRL ISP VGR aveloq_amp
-* the load unit, 45 times as wide
-xmref   NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=45 l=4
-+ ad=13.05 as=13.05 pd=90.58 ps=90.58
+* I1 flows in 36 units of the load array
+xmref1  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref2  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref3  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref4  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref5  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref6  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref7  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref8  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref9  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref10 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref11 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref12 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref13 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref14 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref15 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref16 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref17 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref18 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref19 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref20 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref21 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref22 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref23 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref24 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref25 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref26 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref27 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref28 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref29 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref30 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref31 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref32 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref33 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref34 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref35 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xmref36 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 
 * ------------------------------------------------------------------ code arrays
-* 45 + code units into the load replica and 45 + code units of 0.6 into the
-* diode replica; 1/4 units keep the
-* 15-to-16 step within a seventh of a unit at one sigma. Each bit's unit gates
-* see VGR when set and VSS when not.
-xlbase  LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=45 l=4
-+ ad=13.05 as=13.05 pd=90.58 ps=90.58
-xdbase  DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=27 l=4
-+ ad=7.83 as=7.83 pd=54.58 ps=54.58
-xl0_1   LR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd0_1   DR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xl1_1   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl1_2   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd1_1   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd1_2   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xl2_1   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_2   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_3   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2_4   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2_1   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd2_2   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd2_3   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd2_4   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xl3_1   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_2   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_3   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_4   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_5   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_6   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_7   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl3_8   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3_1   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_2   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_3   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_4   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_5   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_6   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_7   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd3_8   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xl4_1   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_2   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_3   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_4   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_5   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_6   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_7   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_8   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_9   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_10  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_11  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_12  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_13  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_14  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_15  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl4_16  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd4_1   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_2   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_3   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_4   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_5   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_6   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_7   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_8   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_9   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_10  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_11  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_12  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_13  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_14  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_15  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xd4_16  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.6 l=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* 36 + code units into the load replica and as many units of 0.55 of the
+* current into the diode replica (0.76/2 and 0.42/2). The units keep the
+* 15-to-16 step within a sixth of a unit at one sigma, and the load on VGR
+* small enough for the reference amplifier to slew it. Each bit's unit
+* gates see VGR when set and VSS when not.
+xlb1    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb2    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb3    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb4    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb5    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb6    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb7    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb8    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb9    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb10   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb11   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb12   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb13   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb14   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb15   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb16   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb17   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb18   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb19   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb20   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb21   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb22   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb23   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb24   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb25   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb26   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb27   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb28   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb29   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb30   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb31   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb32   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb33   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb34   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb35   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xlb36   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xdb1    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb2    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb3    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb4    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb5    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb6    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb7    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb8    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb9    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb10   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb11   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb12   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb13   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb14   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb15   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb16   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb17   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb18   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb19   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb20   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb21   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb22   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb23   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb24   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb25   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb26   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb27   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb28   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb29   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb30   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb31   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb32   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb33   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb34   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb35   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdb36   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl0_1   LR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xd0_1   DR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1_1   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl1_2   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xd1_1   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd1_2   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl2_1   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl2_2   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl2_3   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl2_4   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xd2_1   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_2   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_3   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2_4   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl3_1   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_2   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_3   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_4   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_5   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_6   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_7   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl3_8   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xd3_1   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_2   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_3   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_4   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_5   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_6   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_7   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd3_8   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl4_1   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_2   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_3   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_4   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_5   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_6   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_7   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_8   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_9   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_10  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_11  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_12  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_13  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_14  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_15  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xl4_16  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
++ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xd4_1   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_2   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_3   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_4   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_5   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_6   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_7   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_8   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_9   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_10  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_11  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_12  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_13  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_14  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_15  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4_16  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xcg0n   VGR   T0    CG0   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcg0p   VGR   TB0   CG0   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -150,14 +424,14 @@ xcg4d   CG4   TB4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * Replicas at a quarter of a ring side
 * ==============================================================================
 * load replica: base diode and base tuning load
-xldr    LR    GLR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xldr    LR    GLR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xshl    VDD VSS LR GLR ISN ISP aveloq_shift
 xltr    LR    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 * diode replica: base diode alone
-xddr    DR    GDR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xddr    DR    GDR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xshd    VDD VSS DR GDR ISN ISP aveloq_shift
 
 * ==============================================================================
@@ -173,10 +447,10 @@ xrtail1 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrtail2 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd1    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xrd2    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xrd1    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xrd2    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xshr    VDD VSS RN GRN ISN ISP aveloq_shift
 xrt1    RN    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44

@@ -64,23 +64,23 @@ xccn4   OUTN  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
 + ad=1.644 as=1.644 pd=11.92 ps=11.92
 
 * ------------------------------------------------------------------ diodes
-* 0.6 of the base load current at the swing bottom
-xdp1    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdp2    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdp3    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdp4    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdn1    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdn2    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdn3    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
-xdn4    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.57 l=0.15
-+ ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+* 0.55 of the base load current at the swing bottom
+xdp1    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdp2    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdp3    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdp4    OUTP  GP    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdn1    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdn2    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdn3    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xdn4    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xshp    VDD   VSS   OUTP  GP    ISN  ISP  aveloq_shift
 xshn    VDD   VSS   OUTN  GN    ISN  ISP  aveloq_shift
 

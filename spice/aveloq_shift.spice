@@ -19,9 +19,9 @@ xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 2 uA, half the bias mirror's diode, a tenth of a volt of negative shift
-* when the sink is off
-xsource GATE ISP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 uA, three quarters of the bias mirror's diode, so the shift can run
+* 0.3 V above OUT where the diode alone is too strong (ff, 85 C, 1.2 V)
+xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.5
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends aveloq_shift

@@ -7,10 +7,11 @@ namespace eval ::study {}
 # ------------------------------------------------------------------ parameters
 # beta: diode share of the base load at the swing bottom
 # n0, n1: load slices and reference mirror of the product trim
-# voff_share: V_OFF as a share of an NMOS diode voltage at Iref/10
+# voff_share: V_OFF as a share of an NMOS diode voltage at Iref/10, unless
+# voff_fixed sets it outright
 # rref_l: length of the 1 um wide res_high_po reference
 proc ::study::defaults {attempt} {
-    set common {beta 0.6 n0 150 n1 45 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.28 wtune 5.72 wcross 22.68 off_lr 0 off_dr 0 off_rn 0}
+    set common {beta 0.55 n0 150 n1 36 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.6 wtune 5.72 wcross 22.68 off_lr 0 off_dr 0 off_rn 0 voff_fixed -1}
     if {$attempt eq "well"} {
         # the first cut's plain cell with the plan's n-well loop
         return [dict merge $common {wd 4 wt 5.7 wcc 22.7 fb_cold 0.6 fb_hot 0.4}]
@@ -90,7 +91,7 @@ proc ::study::reference {design point} {
     dict with point {}
     set kref [expr {1.0 + double($code) / $n1}]
     return [join [list \
-        "bref   rtop 0 v = v(vdd,vctrl) - $voff_share*v(ngs)" \
+        "bref   rtop 0 v = v(vdd,vctrl) - [expr {$voff_fixed >= 0 ? $voff_fixed : "$voff_share*v(ngs)"}]" \
         "vrm    rtop rbot 0" \
         "xr     rbot 0 0 sky130_fd_pr__res_high_po w=1 l=$rref_l" \
         "fgs    0 ngs vrm 0.1" \
