@@ -34,13 +34,13 @@ xinn4   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
 
 * ------------------------------------------------------------------ tail
 * wide for a 0.2 V saturation voltage at ss and 1.62 V, long to match
-xtail1  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+xtail1  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail2  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+xtail2  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail3  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+xtail3  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail4  TAIL  VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
+xtail4  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ------------------------------------------------------------------ cross-coupled pair
@@ -81,8 +81,8 @@ xdn3    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xdn4    OUTN  GN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xshp    VDD   VSS   OUTP  GP    ISN  ISP  aveloq_shift
-xshn    VDD   VSS   OUTN  GN    ISN  ISP  aveloq_shift
+xshp    VDD   VSS   OUTP  GP    ISNF ISP  aveloq_shift
+xshn    VDD   VSS   OUTN  GN    ISNF ISP  aveloq_shift
 
 * ------------------------------------------------------------------ base tuning load
 * the rest of the base load current; short, so it adds conductance at the
@@ -169,6 +169,15 @@ xs2n4   VDD   OUTN  GT2  aveloq_slice
 xs1n1   VDD   OUTN  GT1  aveloq_slice
 xs1n2   VDD   OUTN  GT1  aveloq_slice
 xs0n1   VDD   OUTN  GT0  aveloq_slice
+
+* ------------------------------------------------------------------ bias filters
+* The tail and sink gates couple the ring's swing back into VBN and ISN. A
+* local RC on each line keeps that ripple off the shared lines, where it let
+* the ring settle into a slower full-swing mode.
+xrfbn   VBN   VBNF  VSS  sky130_fd_pr__res_high_po w=0.35 l=20
+xcfbn   VBNF  VSS        sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xrfsn   ISN   ISNF  VSS  sky130_fd_pr__res_high_po w=0.35 l=50
+xcfsn   ISNF  VSS        sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * ------------------------------------------------------------------ wire
 cwop    OUTP  VSS  25f

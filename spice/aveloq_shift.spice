@@ -9,8 +9,8 @@
 
 .subckt aveloq_shift VDD VSS OUT GATE ISN ISP
 
-* 50 kohm gives 0.5 V of shift at 10 uA
-xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=50
+* 100 kohm gives 0.5 V of shift at 5 uA
+xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * 100 fF, about twice the gate load on GATE
 xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -19,9 +19,9 @@ xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 6 uA, three quarters of the bias mirror's diode, so the shift can run
+* 3 uA, three eighths of the bias mirror's diode, so the shift can run
 * 0.3 V above OUT where the diode alone is too strong (ff, 85 C, 1.2 V)
-xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=0.5
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends aveloq_shift

@@ -11,7 +11,7 @@ namespace eval ::study {}
 # voff_fixed sets it outright
 # rref_l: length of the 1 um wide res_high_po reference
 proc ::study::defaults {attempt} {
-    set common {beta 0.55 n0 150 n1 36 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.6 wtune 5.72 wcross 22.68 off_lr 0 off_dr 0 off_rn 0 voff_fixed -1}
+    set common {beta 0.55 n0 150 n1 36 voff_share 0.39 rref_l 11.3 tstop 300e-9 wdiode 2.6 wtune 5.72 wcross 22.68 off_lr 0 off_dr 0 off_rn 0 voff_fixed -1 start kick}
     if {$attempt eq "well"} {
         # the first cut's plain cell with the plan's n-well loop
         return [dict merge $common {wd 4 wt 5.7 wcc 22.7 fb_cold 0.6 fb_hot 0.4}]
@@ -162,7 +162,14 @@ proc ::study::deck_shift {root design point} {
         lappend lines "vgt$bit gt$bit [expr {($code >> $bit) & 1 ? "vbp" : "vdd"}] 0"
     }
     lappend lines "vring  vdd vddr 0"
-    lappend lines "xring  vddr 0 vbn vbp isn isp 0 i ib q qb gt4 gt3 gt2 gt1 gt0 aveloq_ring"
+    # the ring is held at one latched state by REL until 30 ns when start is
+    # "release", or kicked out of its balance point when start is "kick"
+    if {[dict get $design start] eq "release"} {
+        lappend lines "vrel   rel 0 pwl(0 $vdd 30n $vdd 30.2n 0)"
+    } else {
+        lappend lines "vrel   rel 0 0"
+    }
+    lappend lines "xring  vddr 0 vbn vbp isn isp rel i ib q qb gt4 gt3 gt2 gt1 gt0 aveloq_ring"
     lappend lines [buffers]
     return $lines
 }
@@ -236,7 +243,7 @@ proc ::study::deck {root attempt design point} {
     lappend lines {*}[deck_$attempt $root $design $point]
     return [join [concat $lines [list \
         "* the ring starts from its balance point, so a short kick breaks the symmetry" \
-        "ikick  i 0 pulse(0 300u 30n 0.1n 0.1n 1n 1)" \
+        [expr {[dict get $design start] eq "kick" ? "ikick  i 0 pulse(0 300u 30n 0.1n 0.1n 1n 1)" : "* released"}] \
         ".tran 20p $tstop 0 25p" \
         ".control" \
         "set num_threads=1" \
