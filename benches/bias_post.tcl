@@ -1,5 +1,5 @@
 # ==============================================================================
-# bias_post.tcl   Settling of the replica loop after the supply ramp
+# bias_post.tcl   Settling of the bias loops after the supply ramp
 # ==============================================================================
 
 source [file join [file dirname [info script]] post.tcl]
@@ -8,13 +8,12 @@ set wave [run_wave bias.txt]
 set ramp 100e-9
 set end  [lindex [measure::scale $wave] end]
 
-# Each loop must end up holding its node at VCTRL (the replica low level RN
-# and the reference node NA, within 50 mV), and is settled once its error stays
-# within 10 mV of that final value. A loop that never holds, or never settles
-# within the record, reports the whole record after the ramp: a lower bound
-# that still fails the limit.
+# Each loop must end up holding its replica node at VCTRL within 50 mV, and is
+# settled once its error stays within 10 mV of that final value. A loop that
+# never holds, or never settles within the record, reports the whole record
+# after the ramp: a lower bound that still fails the limit.
 set settled {}
-foreach error {rn_error na_error} {
+foreach error {nb_error dr_error lr_error rn_error} {
     set final [lindex [measure::column $wave $error] end]
     if {abs($final) > 0.05} {
         puts "note: $error ends at $final V, so that loop does not hold"

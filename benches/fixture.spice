@@ -36,3 +36,20 @@ cwclkq  clkq VSS 3f
 .subckt lo_load VDD VSS I Q
 xload   VDD VSS I Q clki lo_load_clock
 .ends lo_load
+
+* ------------------------------------------------------------------ kit drivers
+* EN and TRIM reach the macro through kit buffers on the macro's supply, as
+* the trim logic drives them, so they ramp with VDD
+.subckt trim_drive VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+xcode   VSS t4 t3 t2 t1 t0 trim_code
+xbuf4   t4 VSS VSS VDD VDD TRIM4 sky130_fd_sc_hd__buf_2
+xbuf3   t3 VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
+xbuf2   t2 VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
+xbuf1   t1 VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
+xbuf0   t0 VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
+.ends trim_drive
+
+.subckt enable_drive VDD VSS ENSRC EN
+ren     ENSRC  enin 50
+xbuf    enin VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
+.ends enable_drive

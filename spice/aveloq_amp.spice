@@ -16,11 +16,11 @@ xina    DA    INA   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3
 xinb    OUT   INB   TAIL  VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.3
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* long mirror for output resistance
-xmira   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.5 um, so the mirror's pole sits above 300 MHz, out of every loop
+xmira   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 cwtail  TAIL  VSS 1f
 cwda    DA    VSS 1f

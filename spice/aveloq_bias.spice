@@ -426,13 +426,13 @@ xcg4d   CG4   TB4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 * load replica: base diode and base tuning load
 xldr    LR    GLR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xshl    VDD VSS LR GLR ISN ISP aveloq_shift
+xshl    VDD VSS LR GLR ISN ISP aveloq_shift_dc
 xltr    LR    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 * diode replica: base diode alone
 xddr    DR    GDR   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xshd    VDD VSS DR GDR ISN ISP aveloq_shift
+xshd    VDD VSS DR GDR ISN ISP aveloq_shift_dc
 
 * ==============================================================================
 * Replica half-cell at half a ring side
@@ -451,7 +451,7 @@ xrd1    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 xrd2    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xshr    VDD VSS RN GRN ISN ISP aveloq_shift
+xshr    VDD VSS RN GRN ISN ISP aveloq_shift_dc
 xrt1    RN    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xrt2    RN    VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
@@ -460,7 +460,7 @@ xrcc1   RN    GRH   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
 + ad=1.644 as=1.644 pd=11.92 ps=11.92
 xrcc2   RN    GRH   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.67 l=0.15
 + ad=1.644 as=1.644 pd=11.92 ps=11.92
-xshh    VDD VSS VDD GRH ISN ISP aveloq_shift
+xshh    VDD VSS VDD GRH ISN ISP aveloq_shift_dc
 * one finger of each slice unit, weighted as in the cell
 xrs0_1  RN    GT0   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrs1_1  RN    GT1   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -503,17 +503,20 @@ xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
 * flows in the VBP diode and VBP rises
 xaload  VDD VSS VCTRL LRS ISP VGP aveloq_amp
 xmgp    VBP   VGP   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* a quarter of the base tuning load, so VBP sits where the ring needs it
-xpbp    VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
+* two fingers of the base tuning load: VBP sits where the ring needs it, and
+* the VBP node's pole stays above the VBP loop's crossover
+xpbp1   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
++ ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xpbp2   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 * VBN loop: RN above VCTRL means the tail carries too little
 xatail  VDD VSS RNS VCTRL ISP VBN aveloq_amp
 
 * ------------------------------------------------------------------ loop capacitors
 * dominant poles; VBP's own pole sits on the ring's tuning gates
-xcgr    VGR   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcisn   ISN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcgp    VGP   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcgr    VGR   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcisn   ISN   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcgp    VGP   VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvbp   VBP   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcvbn   VBN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 

@@ -25,3 +25,14 @@ xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.5
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends aveloq_shift
+
+* ------------------------------------------------------------------ replica copy
+* The replicas take the same shift without the capacitor, which only matters
+* at the ring frequency; without it the shift loop has no pole at 15 MHz.
+.subckt aveloq_shift_dc VDD VSS OUT GATE ISN ISP
+xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xsink   GATE  ISN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends aveloq_shift_dc
