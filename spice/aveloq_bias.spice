@@ -20,7 +20,8 @@
 * Amplifier bias and start-up
 * ==============================================================================
 * A fifth of I1 biases every amplifier through ISP, so the amplifiers and the
-* reference loop can both sit dead at zero current.
+* reference loop can both sit dead at zero current; the start-up below lifts
+* VGR off that point.
 xmamp   ISP   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=6.84 l=2
 + ad=1.984 as=1.984 pd=14.26 ps=14.26
 * 0.5 um long, so the amplifier tails copy it although their drains differ;
@@ -28,16 +29,30 @@ xmamp   ISP   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=6.84 l=2
 xp2     ISP   ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------ start-up
-* The detector conducts while NB sits above VCTRL, that is while the
-* reference loop is dead. It pulls ISP down, which turns on every amplifier
-* tail, and it holds the ring through REL. Its well is at NB, so it has no
-* body effect; the switch in its source stops it while EN is low.
-xsu_en  NS    ENB   NB    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu_p   REL   VCTRL NS    NB   sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsu_n   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
+* REL is high while VGR carries no reference current. Two long PMOS pull REL
+* up weakly, and only while EN is high; the sense NMOS sees VGR and pulls REL
+* low once VGR nears its working point. While REL is high, the follower
+* charges VGR directly and the kick device pulls ISP down, so every amplifier
+* tail conducts: the amplifiers' PMOS inputs pass only a few uA at ss with
+* VCTRL at 0.62 to 0.82 V, and alone would take 0.5 to 2 us to slew the
+* 3.5 pF on VGR. REL also holds the ring until the reference is up.
+* two 0.42/8 in series (the kit's 0.42/20 bin fails its own parameter check
+* at ss): about 0.4 uA at ss, 0 C and 1.62 V and 1.2 uA at ff and 1.98 V
+xsu_p1  SUM   ENB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu_p2  REL   ENB   SUM   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2/1 outpulls the pull-up from VGR = 0.64 V at ss and 0.58 V at ff 85 C,
+* below the working point of VGR (0.66 to 0.8 V) at every corner and code,
+* where it carries four times the pull-up and holds REL near VSS
+xsu_d   REL   VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1 Mohm lets REL fall once the detector is off
-xrsu    REL   VSS   VSS  sky130_fd_pr__res_high_po w=0.35 l=1075
+* the follower sources tens of uA until VGR reaches the sense threshold
+xsu_n   VDD   REL   VGR   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the kick turns on every amplifier tail while REL is high
+xsu_k   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ==============================================================================
 * Reference
@@ -502,7 +517,9 @@ xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
 * VBP loop: LR above VCTRL means the load is too strong, so less current
 * flows in the VBP diode and VBP rises
 xaload  VDD VSS VCTRL LRS ISP VGP aveloq_amp
-xmgp    VBP   VGP   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8/1, so VGP stays below 0.85 V at ss, VTUNE 1.2 V and code 31, where the
+* amplifier's output can rise only to VCTRL plus the input pair's |VT|, 1.0 V
+xmgp    VBP   VGP   VSS   VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two fingers of the base tuning load: VBP sits where the ring needs it, and
 * the VBP node's pole stays above the VBP loop's crossover
 xpbp1   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
@@ -535,7 +552,7 @@ xen_rel REL   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 
 * ------------------------------------------------------------------ wire
 cwnf    NF    VSS 2f
-cwns    NS    VSS 1f
+cwsum   SUM   VSS 1f
 cwisp   ISP   VSS 5f
 cwrel   REL   VSS 2f
 cwna    NA    VSS 3f
