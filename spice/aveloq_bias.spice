@@ -70,354 +70,189 @@ xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
 xra     NA    NB    VSS  sky130_fd_pr__res_high_po w=0.35 l=177
 xrb     NB    NF    VSS  sky130_fd_pr__res_high_po w=0.35 l=123
 xaref   VDD VSS NBS VCTRL ISP VGR aveloq_amp
-* I1 flows in 36 units of the load array
-xmref1  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref2  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref3  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref4  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref5  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref6  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref7  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref8  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref9  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref10 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref11 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref12 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref13 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref14 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref15 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref16 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref17 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref18 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref19 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref20 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref21 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref22 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref23 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref24 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref25 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref26 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref27 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref28 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref29 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref30 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref31 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref32 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref33 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref34 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref35 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xmref36 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+* I1 flows in 18 double units (1.52/2) of the load array
+xmref1  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref2  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref3  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref4  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref5  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref6  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref7  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref8  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref9  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref10 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref11 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref12 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref13 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref14 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref15 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref16 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref17 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xmref18 NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 
 * ------------------------------------------------------------------ code arrays
-* 36 + code units into the load replica and as many units of 0.55 of the
-* current into the diode replica (0.76/2 and 0.42/2). The units keep the
+* 36 + code unit currents into the load replica, and 0.55 of each into the
+* diode replica. The base and bits 1 to 4 are built of double units (1.52/2
+* and 0.84/2) and bit 0 of one unit (0.76/2 and 0.42/2), so the ratios hold
+* between devices of one size except for bit 0, whose weight the kit's
+* width dependence moves by 4 to 12% of an LSB. The total areas keep the
 * 15-to-16 step within a sixth of a unit at one sigma, and the load on VGR
-* small enough for the reference amplifier to slew it. Each bit's unit
-* gates see VGR when set and VSS when not.
-xlb1    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb2    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb3    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb4    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb5    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb6    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb7    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb8    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb9    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb10   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb11   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb12   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb13   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb14   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb15   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb16   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb17   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb18   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb19   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb20   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb21   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb22   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb23   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb24   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb25   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb26   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb27   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb28   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb29   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb30   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb31   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb32   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb33   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb34   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb35   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xlb36   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xdb1    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb2    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb3    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb4    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb5    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb6    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb7    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb8    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb9    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb10   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb11   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb12   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb13   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb14   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb15   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb16   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb17   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb18   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb19   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb20   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb21   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb22   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb23   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb24   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb25   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb26   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb27   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb28   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb29   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb30   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb31   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb32   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb33   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb34   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb35   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdb36   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* small enough for the reference amplifier to slew it. Each bit's gates see
+* VGR when set and VSS when not.
+xlb1    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb2    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb3    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb4    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb5    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb6    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb7    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb8    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb9    LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb10   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb11   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb12   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb13   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb14   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb15   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb16   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb17   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xlb18   LR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xdb1    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb2    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb3    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb4    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb5    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb6    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb7    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb8    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb9    DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb10   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb11   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb12   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb13   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb14   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb15   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb16   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb17   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdb18   DR    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xl0_1   LR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
 + ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 xd0_1   DR    CG0   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl1_1   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl1_2   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xd1_1   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1_2   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl2_1   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl2_2   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl2_3   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl2_4   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xd2_1   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2_2   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2_3   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2_4   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl3_1   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_2   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_3   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_4   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_5   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_6   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_7   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl3_8   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xd3_1   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_2   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_3   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_4   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_5   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_6   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_7   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd3_8   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xl4_1   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_2   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_3   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_4   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_5   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_6   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_7   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_8   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_9   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_10  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_11  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_12  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_13  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_14  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_15  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xl4_16  LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.76 l=2
-+ ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xd4_1   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_2   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_3   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_4   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_5   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_6   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_7   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_8   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_9   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_10  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_11  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_12  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_13  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_14  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_15  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd4_16  DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xl1_1   LR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xd1_1   DR    CG1   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl2_1   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl2_2   LR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xd2_1   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd2_2   DR    CG2   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl3_1   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl3_2   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl3_3   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl3_4   LR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xd3_1   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3_2   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3_3   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd3_4   DR    CG3   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xl4_1   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_2   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_3   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_4   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_5   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_6   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_7   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xl4_8   LR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
++ ad=0.4408 as=0.4408 pd=3.62 ps=3.62
+xd4_1   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_2   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_3   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_4   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_5   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_6   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_7   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd4_8   DR    CG4   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=2
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 xcg0n   VGR   T0    CG0   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcg0p   VGR   TB0   CG0   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
