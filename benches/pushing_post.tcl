@@ -6,9 +6,23 @@ source [file join [file dirname [info script]] post.tcl]
 
 set wave [run_wave pushing.txt]
 
-# both windows settled: 0.8 us after enable at 1.62 V, 0.5 us after the step
-set low  [measure::frequency $wave v(i) 0.5e-6 0.8e-6 0.81]
-set high [measure::frequency $wave v(i) 1.3e-6 1.6e-6 0.99]
+# Each supply level is counted over 100 ns, and the two halves of each
+# window must agree within 0.02 %, or the bench has not settled there.
+proc settled {wave from to level} {
+    set half   [expr {($from + $to) / 2}]
+    set first  [measure::frequency $wave v(i) $from $half $level]
+    set second [measure::frequency $wave v(i) $half $to $level]
+    if {abs($second / $first - 1) > 2e-4} {
+        puts stderr "error: not settled from [expr {$from * 1e9}] ns:\
+            [format %.4f [expr {$first / 1e6}]] then [format %.4f [expr {$second / 1e6}]] MHz"
+        exit 1
+    }
+    return [measure::frequency $wave v(i) $from $to $level]
+}
+
+# 1.62 V from 150 to 250 ns, the step from 250 to 270 ns, 1.98 V from 470 ns
+set low  [settled $wave 150e-9 250e-9 0.81]
+set high [settled $wave 470e-9 570e-9 0.99]
 measure::print f_low_mhz  [expr {$low / 1e6}]
 measure::print f_high_mhz [expr {$high / 1e6}]
 measure::print push_pct   [expr {($high - $low) / $low * 100}]

@@ -1,0 +1,50 @@
+# ==============================================================================
+# command.tcl   ngspice runs for the command benches
+# ==============================================================================
+# Expects root, folder, header and netlist to be set by the bench.
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# One ngspice run, started in the run folder so that relative paths resolve
+# there. Any error or failed measure in its log is fatal, and so is an
+# operating point that even source stepping could not find.
+proc simulate {name deck} {
+    global folder
+    write_file [file join $folder $name.sp] $deck
+    set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $name.sp >& $log} message]
+    cd $here
+    if {$failed} {
+        error "ngspice run $name failed: $message (see $log)"
+    }
+    set text [read [set channel [open $log]]][close $channel]
+    set fatal {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|[Mm]ismatched|failed!|source stepping failed}
+    foreach line [split $text \n] {
+        if {[regexp $fatal $line]} {
+            error "ngspice run $name: $line (see $log)"
+        }
+    }
+    return $text
+}
+
+proc measured {text name} {
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "the run printed no $name"
+    }
+    return $value
+}
+
+proc common {} {
+    global header netlist root
+    return [join [list \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$root/spice/aveloq.spice\"" \
+        ".include \"$root/benches/fixture.spice\""] \n]
+}
