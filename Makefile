@@ -9,9 +9,11 @@ TEMP    ?=
 AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all rtl bench trim pushing span loop bias test signoff layout lvs pex model clean
+.PHONY: all rtl bench trim pushing span loop bias test signoff model clean
 
 all: rtl
+
+include layout/layout.mk
 
 # ------------------------------------------------------------------ logic
 rtl: build/rtl/aveloq_trim.vvp
@@ -42,9 +44,6 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------ later work
-layout lvs pex:
-	@echo "make $@: the core is not drawn yet (pending row aveloq:layout)" >&2; exit 1
-
 model:
 	@echo "make model: the Verilog-A model is not built yet (pending row aveloq:spec:model_agreement)" >&2; exit 1
 

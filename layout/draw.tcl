@@ -4,7 +4,9 @@
 # Lengths are integer nanometres on the 5 nm grid. Sources and drains are
 # strapped up to the channel above their row and gates down to the channel
 # below, each to a metal2 track of its net. A metal3 riser joins the tracks of
-# a net that reaches more than one channel, of a port and of a ring supply.
+# a net that reaches more than one channel, of a port, of a ring supply and of
+# a capacitor plate. Resistor ends are strapped like sources or gates, and
+# capacitor plates reach their risers on metal4.
 
 namespace eval draw {
     variable rule
@@ -51,7 +53,31 @@ namespace eval draw {
         side_margin 600
     }
 
+    # resistor banks
+    array set rule {
+        res_head    2160
+        res_gap      500
+        res_trim     160
+        res_slot     420
+        res_slot0    250
+        res_slots      5
+    }
+
+    # capacitors
+    array set rule {
+        cap_plate    140
+        cap_ledge   1500
+        cap_via      900
+        cap_contact  200
+        cap_top      100
+        cap_gap     2500
+        cap_strap    400
+        cap_via3     320
+        cap_margin  1000
+    }
+
     variable strips  [dict create]
+    variable caps    [list]
     variable rows    [dict create]
     variable regions [list]
     variable swap    [dict create]
@@ -78,16 +104,45 @@ proc draw::pairs {list} {
 }
 
 # strip NAME TYPE W L BULK DIFFUSIONS GATES ?DUMMY?
-# DUMMY is both, left, right or none. A dummy shares the end diffusion when that
-# diffusion is on the bulk net, and otherwise stands apart as an island; every
-# dummy has gate, source and drain on the bulk net.
+# TYPE is n, p or plvt. DUMMY is both, left, right or none. A dummy shares the
+# end diffusion when that diffusion is on the bulk net, and otherwise stands
+# apart as an island; every dummy has gate, source and drain on the bulk net.
 proc draw::strip {name type w l bulk diffusions gates {dummy both}} {
     variable strips
     if {[llength $diffusions] != [llength $gates] + 1} {
         error "strip $name: [llength $gates] gates need [expr {[llength $gates] + 1}] diffusions"
     }
-    dict set strips $name [dict create type $type w $w l $l bulk $bulk \
+    dict set strips $name [dict create kind mos type $type w $w l $l bulk $bulk \
         diffusions $diffusions gates $gates dummy $dummy]
+}
+
+# tap NAME TYPE W NET: a substrate (ptap) or well (ntap) contact of height W
+# within a row, strapped like a source
+proc draw::tap {name type w net} {
+    strip $name $type $w 0 $net [list $net] {} none
+}
+
+# resistor NAME W L CHAINS: a bank of horizontal res_high_po segments, each of
+# width W and model length L, stacked top down. A chain lists the nets at its
+# ends and joints, with - for an unnamed joint, so {NA - NB} is two segments in
+# series. Every chain meanders, and each starts on the other side from the one
+# above, so that its end straps share the head columns with fewer others.
+proc draw::resistor {name w l chains} {
+    variable strips
+    set count 0
+    foreach chain $chains {
+        incr count [expr {[llength $chain] - 1}]
+    }
+    dict set strips $name [dict create kind bank w $w l $l chains $chains segments $count]
+}
+
+# capacitor NAME TOP BOTTOM SIZE SIDE REGION OFFSET: a square MIM capacitor
+# beside the risers (SIDE left or right), its top edge OFFSET below the top of
+# REGION's ring. Both plates reach their risers on metal4.
+proc draw::capacitor {name top bottom size side region offset} {
+    variable caps
+    lappend caps [dict create name $name top $top bottom $bottom size $size \
+        side $side region $region offset $offset]
 }
 
 proc draw::mirror {name from} {
@@ -175,23 +230,31 @@ proc draw::islands {spec} {
 
 proc draw::paint_strip {spec x0 base} {
     variable rule
+    if {[dict get $spec kind] eq "bank"} {
+        paint_bank $spec $x0 $base
+        return
+    }
     set type [dict get $spec type]
+    set lvt [expr {$type eq "plvt"}]
+    set diffusion [dict get {n ndiffusion p pdiffusion plvt pdiffusion
+        ptap psubstratepdiff ntap nsubstratendiff} $type]
+    set contact [dict get {n ndcontact p pdcontact plvt pdcontact
+        ptap psubstratepcontact ntap nsubstratencontact} $type]
     set w [dict get $spec w]
     set l [dict get $spec l]
     set sd $rule(sd)
     set half [expr {$rule(cut) / 2}]
     set strap [expr {$rule(strap) / 2}]
-    set terminals {}
     lassign [islands $spec] width islands
     foreach island $islands {
         lassign $island dx diffusions gates
         set left [expr {$x0 + $dx}]
         set right [expr {$left + [llength $diffusions] * $sd + [llength $gates] * $l}]
-        rect ${type}diffusion $left $base $right [expr {$base + $w}]
+        rect $diffusion $left $base $right [expr {$base + $w}]
         set index 0
         foreach net $diffusions {
             set x [expr {$left + $index * ($sd + $l) + $sd / 2}]
-            rect ${type}dcontact [expr {$x - $half}] [expr {$base + $rule(cut_inset)}] \
+            rect $contact [expr {$x - $half}] [expr {$base + $rule(cut_inset)}] \
                 [expr {$x + $half}] [expr {$base + $w - $rule(cut_inset)}]
             rect locali [expr {$x - $half}] [expr {$base + $rule(cut_inset) - 80}] \
                 [expr {$x + $half}] [expr {$base + $w + $rule(sd_li)}]
@@ -199,7 +262,6 @@ proc draw::paint_strip {spec x0 base} {
             rect viali [expr {$x - $half}] $mcon [expr {$x + $half}] [expr {$mcon + $rule(cut)}]
             rect metal1 [expr {$x - $strap}] [expr {$base + $w + $rule(sd_stub)}] \
                 [expr {$x + $strap}] [expr {$mcon + $rule(cut) + 60}]
-            lappend terminals [list sd $net $x [expr {$base + $w + $rule(sd_stub)}]]
             incr index
         }
         set index 0
@@ -208,6 +270,9 @@ proc draw::paint_strip {spec x0 base} {
             set pad [expr {max($l, $rule(pad_width)) / 2}]
             rect polysilicon [expr {$x - $l / 2}] [expr {$base - $rule(pad_bottom)}] \
                 [expr {$x + $l - $l / 2}] [expr {$base + $w + $rule(endcap)}]
+            if {$lvt} {
+                rect pfetlvt [expr {$x - $l / 2}] $base [expr {$x + $l - $l / 2}] [expr {$base + $w}]
+            }
             rect polysilicon [expr {$x - $pad}] [expr {$base - $rule(pad_bottom)}] \
                 [expr {$x + $pad}] [expr {$base - $rule(pad_top)}]
             set top [expr {$base - $rule(pcon_top)}]
@@ -218,16 +283,149 @@ proc draw::paint_strip {spec x0 base} {
             rect viali [expr {$x - $half}] [expr {$mcon - $rule(cut)}] [expr {$x + $half}] $mcon
             rect metal1 [expr {$x - $strap}] [expr {$mcon - $rule(cut) - 60}] \
                 [expr {$x + $strap}] [expr {$base - $rule(gate_stub)}]
-            lappend terminals [list gate $net $x [expr {$base - $rule(gate_stub)}]]
             incr index
         }
     }
-    return $terminals
 }
 
 proc draw::width {name} {
     variable strips
-    return [lindex [islands [dict get $strips $name]] 0]
+    variable rule
+    set spec [dict get $strips $name]
+    if {[dict get $spec kind] eq "bank"} {
+        return [expr {2 * $rule(res_head) + [dict get $spec l] - $rule(res_trim)}]
+    }
+    return [lindex [islands $spec] 0]
+}
+
+# height of a strip above its base
+proc draw::height {spec} {
+    variable rule
+    if {[dict get $spec kind] eq "bank"} {
+        set n [dict get $spec segments]
+        return [expr {$n * [dict get $spec w] + ($n - 1) * $rule(res_gap)}]
+    }
+    return [dict get $spec w]
+}
+
+# terminals {kind net x dy} of a strip whose left edge is at x = LEFT, with dy
+# the strap's end relative to the base; sd straps rise to the channel above,
+# gate straps fall to the channel below
+proc draw::terminals {spec left} {
+    variable rule
+    if {[dict get $spec kind] eq "bank"} {
+        set result {}
+        foreach t [lindex [bank $spec] 1] {
+            lassign $t kind net dx dy
+            lappend result [list $kind $net [expr {$left + $dx}] $dy]
+        }
+        return $result
+    }
+    set result {}
+    set sd $rule(sd)
+    set l [dict get $spec l]
+    set w [dict get $spec w]
+    foreach island [lindex [islands $spec] 1] {
+        lassign $island dx diffusions gates
+        set x0 [expr {$left + $dx}]
+        set index 0
+        foreach net $diffusions {
+            lappend result [list sd $net [expr {$x0 + $index * ($sd + $l) + $sd / 2}] \
+                [expr {$w + $rule(sd_stub)}]]
+            incr index
+        }
+        set index 0
+        foreach net $gates {
+            lappend result [list gate $net [expr {$x0 + ($index + 1) * $sd + $index * $l + $l / 2}] \
+                [expr {-$rule(gate_stub)}]]
+            incr index
+        }
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------ resistor banks
+
+# Segments, joints and terminals of a bank, relative to its left edge and base:
+# {segments jumpers terminals}, with segments {y0 y1}, jumpers {side upper} and
+# terminals {kind net dx dy}. Side 0 is the left head column, side 1 the right.
+proc draw::bank {spec} {
+    variable rule
+    set w [dict get $spec w]
+    set n [dict get $spec segments]
+    set pitch [expr {$w + $rule(res_gap)}]
+    set top [expr {$n * $w + ($n - 1) * $rule(res_gap)}]
+    set body [expr {[dict get $spec l] - $rule(res_trim)}]
+    set columns [list 0 [expr {$rule(res_head) + $body}]]
+    set segments {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend segments [list [expr {$top - $k * $pitch - $w}] [expr {$top - $k * $pitch}]]
+    }
+    set jumpers {}
+    set terminals {}
+    set used {0 0}
+    set first 0
+    set index 0
+    foreach chain [dict get $spec chains] {
+        set start [expr {$index % 2}]
+        set length [expr {[llength $chain] - 1}]
+        set joint 0
+        foreach net $chain {
+            set side [expr {$start ^ ($joint % 2)}]
+            set segment [expr {$first + max($joint - 1, 0)}]
+            if {$joint > 0 && $joint < $length} {
+                lappend jumpers [list $side $segment]
+            }
+            if {$net ne "-"} {
+                set slot [lindex $used $side]
+                if {$slot >= $rule(res_slots)} {
+                    error "resistor bank: more than $rule(res_slots) ends in one head column"
+                }
+                lset used $side [expr {$slot + 1}]
+                set dx [expr {[lindex $columns $side] + $rule(res_slot0) + $slot * $rule(res_slot)}]
+                lassign [lindex $segments $segment] y0 y1
+                set yc [expr {($y0 + $y1) / 2}]
+                if {$segment < $n / 2.0} {
+                    lappend terminals [list sd $net $dx [expr {$yc - $rule(cut) / 2 - 60}]]
+                } else {
+                    lappend terminals [list gate $net $dx [expr {$yc + $rule(cut) / 2 + 60}]]
+                }
+            }
+            incr joint
+        }
+        incr first $length
+        incr index
+    }
+    return [list $segments $terminals $jumpers $columns]
+}
+
+proc draw::paint_bank {spec x0 base} {
+    variable rule
+    lassign [bank $spec] segments terminals jumpers columns
+    set head $rule(res_head)
+    set body [expr {[dict get $spec l] - $rule(res_trim)}]
+    foreach segment $segments {
+        lassign $segment y0 y1
+        set y0 [expr {$base + $y0}]
+        set y1 [expr {$base + $y1}]
+        rect xpc $x0 $y0 [expr {$x0 + $head}] $y1
+        rect xhrpoly [expr {$x0 + $head}] $y0 [expr {$x0 + $head + $body}] $y1
+        rect xpc [expr {$x0 + $head + $body}] $y0 [expr {$x0 + 2 * $head + $body}] $y1
+    }
+    foreach jumper $jumpers {
+        lassign $jumper side upper
+        set left [expr {$x0 + [lindex $columns $side]}]
+        set top [lindex $segments $upper 1]
+        set bottom [lindex $segments [expr {$upper + 1}] 0]
+        rect locali $left [expr {$base + $bottom}] [expr {$left + $head}] [expr {$base + $top}]
+    }
+    set half [expr {$rule(cut) / 2}]
+    foreach t $terminals {
+        lassign $t kind net dx dy
+        set x [expr {$x0 + $dx}]
+        set yc [expr {$base + $dy + ($kind eq "sd" ? $half + 60 : -$half - 60)}]
+        rect viali [expr {$x - $half}] [expr {$yc - $half}] [expr {$x + $half}] [expr {$yc + $half}]
+    }
 }
 
 # ------------------------------------------------------------------ channels
@@ -294,6 +492,7 @@ proc draw::build {cell} {
     variable regions
     variable ports
     variable ties
+    variable caps
 
     # terminals by row, x only
     set placed [dict create]
@@ -310,11 +509,13 @@ proc draw::build {cell} {
             }
             set left [expr {-$total / 2 / 10 * 10}]
             foreach name $names {
-                set xmin [expr {min($xmin, $left)}]
-                set wmax [expr {max($wmax, [dict get $strips $name w])}]
+                set spec [dict get $strips $name]
+                set margin [expr {[dict get $spec kind] eq "bank" ? $rule(ring) + $rule(ring_gap) : 0}]
+                set xmin [expr {min($xmin, $left - $margin)}]
+                set wmax [expr {max($wmax, [height $spec])}]
                 lappend list [list $name $left]
                 set left [expr {$left + [width $name] + $gap}]
-                set xmax [expr {max($xmax, $left - $gap)}]
+                set xmax [expr {max($xmax, $left - $gap + $margin)}]
             }
             dict set placed $rowname [dict create strips $list wmax $wmax]
         }
@@ -356,6 +557,9 @@ proc draw::build {cell} {
     foreach tie $ties {
         lappend rings [dict get $tie net]
     }
+    foreach cap $caps {
+        lappend rings [dict get $cap top] [dict get $cap bottom]
+    }
     set risers {}
     dict for {net number} $count {
         if {$number > 1 || $net in $ports || $net in $rings} {
@@ -379,6 +583,21 @@ proc draw::build {cell} {
     }
     set xmin [expr {min($xmin, -$span / 2 - $rule(riser)) - $rule(side_margin)}]
     set xmax [expr {max($xmax, $span / 2 + $rule(riser)) + $rule(side_margin)}]
+
+    # capacitors beside the risers, x only
+    set band [expr {$span / 2 + $rule(riser) / 2 + $rule(cap_gap)}]
+    set capx [dict create]
+    foreach cap $caps {
+        set size [dict get $cap size]
+        set outer [expr {$band + $rule(cap_ledge) + $size}]
+        if {[dict get $cap side] eq "left"} {
+            dict set capx [dict get $cap name] [list [expr {-$outer}] -1]
+            set xmin [expr {min($xmin, -$outer - $rule(cap_plate) - $rule(cap_margin))}]
+        } else {
+            dict set capx [dict get $cap name] [list $outer 1]
+            set xmax [expr {max($xmax, $outer + $rule(cap_plate) + $rule(cap_margin))}]
+        }
+    }
 
     # tracks of each section
     set layout [dict create]
@@ -420,6 +639,7 @@ proc draw::build {cell} {
 
     # vertical placement, top down
     set y 0
+    set boxes [dict create]
     set via2s [dict create]
     set regionboxes {}
     set pending {}
@@ -476,6 +696,7 @@ proc draw::build {cell} {
             rect nwell [expr {$xmin - $m}] [expr {$ring_bottom - $m}] [expr {$xmax + $m}] [expr {$ring_top + $m}]
         }
         dict set regionboxes $name [list $ring_bottom $ring_top]
+        dict set boxes $name [list $xmin $ring_bottom $xmax $ring_top]
         set y [expr {$ring_bottom - $rule(region_gap)}]
     }
 
@@ -485,9 +706,10 @@ proc draw::build {cell} {
         foreach placement [dict get $placed $rowname strips] {
             lassign $placement strip left
             set spec [dict get $strips $strip]
-            set terminals [paint_strip $spec $left $base]
-            foreach t $terminals {
-                lassign $t kind net x ty
+            paint_strip $spec $left $base
+            foreach t [terminals $spec $left] {
+                lassign $t kind net x dy
+                set ty [expr {$base + $dy}]
                 set key [expr {$kind eq "gate" ? "$name,[expr {$k + 1}],gate,$net" : "$name,$k,sd,$net"}]
                 set track [dict get $trackmap $key]
                 if {$kind eq "gate"} {
@@ -512,6 +734,51 @@ proc draw::build {cell} {
         rect metal2 [expr {$x - 200}] [expr {$ty - 150}] [expr {$x + 200}] [expr {$ty + 150}]
         via2 $x $ty
         dict lappend via2s $net $ty
+    }
+
+    # capacitors and their metal4 straps
+    set straps {}
+    foreach cap $caps {
+        set name [dict get $cap name]
+        set size [dict get $cap size]
+        lassign [dict get $capx $name] outer sign
+        lassign [dict get $regionboxes [dict get $cap region]] bottom top
+        set y1 [expr {($top - [dict get $cap offset]) / 10 * 10}]
+        set y0 [expr {$y1 - $size}]
+        set inner [expr {$outer - $sign * $size}]
+        set ledge [expr {$inner - $sign * $rule(cap_ledge)}]
+        set p $rule(cap_plate)
+        rect metal3 [expr {min($outer + $sign * $p, $ledge)}] [expr {$y0 - $p}] \
+            [expr {max($outer + $sign * $p, $ledge)}] [expr {$y1 + $p}]
+        rect mimcap [expr {min($outer, $inner)}] $y0 [expr {max($outer, $inner)}] $y1
+        set c $rule(cap_contact)
+        rect mimcc [expr {min($outer, $inner) + $c}] [expr {$y0 + $c}] \
+            [expr {max($outer, $inner) - $c}] [expr {$y1 - $c}]
+        set t $rule(cap_top)
+        rect metal4 [expr {min($outer, $inner) + $t}] [expr {$y0 + $t}] \
+            [expr {max($outer, $inner) - $t}] [expr {$y1 - $t}]
+        set half [expr {$rule(cap_strap) / 2}]
+        set v [expr {$rule(cap_via3) / 2}]
+        foreach {net from y} [list \
+                [dict get $cap top] [expr {$inner + $sign * 2 * $t}] [expr {($y1 - $size / 4) / 10 * 10}] \
+                [dict get $cap bottom] [expr {$inner - $sign * $rule(cap_via)}] [expr {($y0 + $size / 4) / 10 * 10}]] {
+            set x [dict get $riser_x $net]
+            set a [expr {min($from, $x) - $half}]
+            set b [expr {max($from, $x) + $half}]
+            foreach other $straps {
+                lassign $other oa ob oy
+                if {abs($oy - $y) < 4 * $half && $a < $ob + $half && $oa < $b + $half} {
+                    error "capacitor $name: metal4 strap at y = $y crosses another"
+                }
+            }
+            lappend straps [list $a $b $y]
+            rect metal4 $a [expr {$y - $half}] $b [expr {$y + $half}]
+            rect via3 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+            dict lappend via2s $net $y
+            if {$net eq [dict get $cap bottom]} {
+                rect via3 [expr {$from - $v}] [expr {$y - $v}] [expr {$from + $v}] [expr {$y + $v}]
+            }
+        }
     }
 
     # risers and labels
@@ -542,28 +809,13 @@ proc draw::build {cell} {
 
 proc draw::terminals_of {rowname placed kind} {
     variable strips
-    variable rule
     set result {}
     foreach item [dict get $placed $rowname strips] {
         lassign $item name left
-        set spec [dict get $strips $name]
-        set sd $rule(sd)
-        set l [dict get $spec l]
-        foreach island [lindex [islands $spec] 1] {
-            lassign $island dx diffusions gates
-            set x0 [expr {$left + $dx}]
-            if {$kind eq "sd"} {
-                set index 0
-                foreach net $diffusions {
-                    lappend result [list sd $net [expr {$x0 + $index * ($sd + $l) + $sd / 2}]]
-                    incr index
-                }
-            } else {
-                set index 0
-                foreach net $gates {
-                    lappend result [list gate $net [expr {$x0 + ($index + 1) * $sd + $index * $l + $l / 2}]]
-                    incr index
-                }
+        foreach t [terminals [dict get $strips $name] $left] {
+            lassign $t tkind net x
+            if {$tkind eq $kind} {
+                lappend result [list $kind $net $x]
             }
         }
     }

@@ -2,7 +2,7 @@
 # layout.mk   Drawing, DRC, LVS and extraction of the drawn cells
 # ==============================================================================
 
-LAYOUT_CELLS := aveloq_cell
+LAYOUT_CELLS := aveloq_cell aveloq_bias
 LAYOUT_DIR   := build/layout
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc

@@ -1,0 +1,206 @@
+# ==============================================================================
+# aveloq_bias.tcl   Magic drawing of the replica-bias generator
+# ==============================================================================
+# Run by Magic in the output folder: writes aveloq_bias.mag and aveloq_bias.gds.
+# Sizes are in nm and follow spice/aveloq_bias.spice, spice/aveloq_amp.spice
+# and spice/aveloq_shift.spice.
+
+source [file join [file dirname [info script]] draw.tcl]
+
+set cell aveloq_bias
+
+# ------------------------------------------------------------------ ports
+draw::ports {VDD VSS VCTRL EN ENB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
+             GT4 GT3 GT2 GT1 GT0 VBN VBP ISN ISP REL NB NBS DR DRS LR LRS RN RNS}
+
+# ------------------------------------------------------------------ unit arrays
+# One side of an array, from the centre outwards. R is a reference unit, B a
+# base unit and a digit a unit of that code bit. Sources alternate with drains,
+# and two neighbouring units share a drain, so the innermost unit has a drain
+# of its own at the centre and the units after it pair up. The other side is
+# the mirror image, so every group has its centroid on the centre, where the
+# one unit of bit 1 stands alone.
+proc unit_side {order drains} {
+    set count [llength $order]
+    set diffusions {}
+    for {set index 0} {$index <= $count} {incr index} {
+        if {($index + $count) % 2} {
+            lappend diffusions [dict get $drains [lindex $order $index]]
+        } else {
+            lappend diffusions VSS
+        }
+    }
+    set gates {}
+    foreach unit $order {
+        lappend gates [expr {$unit in {R B} ? "VGR" : "CG$unit"}]
+    }
+    return [list $diffusions $gates]
+}
+
+# Pairs of units that share a drain must share its net; the script stops on a
+# pair of a reference and a load unit.
+proc check_pairs {order drains} {
+    set start [expr {[llength $order] % 2}]
+    for {set k $start} {$k < [llength $order]} {incr k 2} {
+        set a [dict get $drains [lindex $order $k]]
+        set b [dict get $drains [lindex $order [expr {$k + 1}]]]
+        if {$a ne $b} {
+            error "units $k and [expr {$k + 1}] share a drain but not a net"
+        }
+    }
+}
+
+# load and reference units, 1.52/2: 9 R, 9 B, one unit of bit 2 and the units
+# of bits 3 and 4 on each side
+set load_order {R B 4 R R B 3 B 4 R R 2 B B 4 R R B 3 B 4 R R B B}
+set load_drains {R NA B LR 1 LR 2 LR 3 LR 4 LR}
+check_pairs $load_order $load_drains
+lassign [unit_side $load_order $load_drains] diffusions gates
+draw::strip load_right n 1520 2000 VSS $diffusions $gates right
+draw::strip load_left n 1520 2000 VSS [lreverse $diffusions] [lreverse $gates] left
+draw::strip load_centre n 1520 2000 VSS {LR VSS} {CG1} none
+
+# diode units, 0.84/2: the load array's order without its reference units
+set diode_order {B 4 B 3 B 4 2 B B 4 B 3 B 4 B B}
+set diode_drains {B DR 1 DR 2 DR 3 DR 4 DR}
+lassign [unit_side $diode_order $diode_drains] diffusions gates
+draw::strip diode_right n 840 2000 VSS $diffusions $gates right
+draw::strip diode_left n 840 2000 VSS [lreverse $diffusions] [lreverse $gates] left
+draw::strip diode_centre n 840 2000 VSS {DR VSS} {CG1} none
+
+# bit 0 of both arrays, a single unit each, between the code-gate switches
+draw::strip load_lsb n 760 2000 VSS {LR VSS} {CG0} none
+draw::strip diode_lsb n 420 2000 VSS {VSS DR} {CG0} none
+
+# ------------------------------------------------------------------ code-gate switches
+# each bit's gate node passes VGR through the NMOS and is pulled to VSS by the other
+draw::strip gate_switch_low n 420 150 VSS \
+    {VGR CG0 VSS CG1 VGR} \
+    {T0  TB0 TB1 T1} none
+draw::strip gate_switch_high n 420 150 VSS \
+    {VGR CG2 VSS CG3 VGR CG4 VSS} \
+    {T2  TB2 TB3 T3  T4  TB4} none
+draw::strip gate_switch_p_a p 420 150 VDD {CG0 VGR CG1} {TB0 TB1} none
+draw::strip gate_switch_p_b p 420 150 VDD {CG2 VGR CG3} {TB2 TB3} none
+draw::strip gate_switch_p_c p 420 150 VDD {CG4 VGR} {TB4} none
+
+# ------------------------------------------------------------------ amplifiers
+# Input pairs A B B A around the tail node, two fingers of 8 um each, with the
+# tail source beside. Every tail, the ISP diode and the shift sources copy ISP.
+foreach {amp ina inb out} {
+    ref   NBS   VCTRL VGR
+    shift VCTRL DRS   ISN
+    load  VCTRL LRS   VGP
+    tail  RNS   VCTRL VBN
+} {
+    set tail TAIL_[string toupper $amp]
+    set da DA_[string toupper $amp]
+    draw::strip pair_$amp plvt 8000 350 VDD \
+        [list $da $tail $out $tail $da] \
+        [list $ina $inb $inb $ina] none
+    draw::strip tail_$amp p 8000 500 VDD [list VDD $tail] {ISP} none
+    draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
+}
+draw::mirror tail_ref_right tail_ref
+draw::mirror tail_shift_right tail_shift
+draw::strip isp_diode p 8000 500 VDD {VDD ISP VDD} {ISP ISP} none
+draw::strip shift_source_a p 6000 500 VDD {GLR VDD GDR} {ISP ISP} none
+draw::strip shift_source_b p 6000 500 VDD {GRN VDD GRH} {ISP ISP} none
+
+# ------------------------------------------------------------------ start-up and enable, PMOS
+draw::strip startup_pullup p 420 8000 VDD {VDD SUM REL} {ENB ENB} none
+draw::strip enable_p p 1000 150 VDD {ISP VDD VBP} {EN EN} none
+
+# ------------------------------------------------------------------ replica loads
+# All VBP-gated loads, the VBP diode among them, share one diffusion.
+draw::strip replica_diodes p 650 150 VDD {LR VDD DR} {GLR GDR} none
+draw::strip replica_cell_diodes p 650 150 VDD {RN VDD RN} {GRN GRN} none
+draw::strip replica_tuning p 1430 150 VDD {LR VDD RN VDD VBP VDD} {VBP VBP VBP VBP VBP} none
+draw::strip replica_cross p 5670 150 VDD {RN VDD RN} {GRH GRH} none
+
+# slice units of the replica half-cell, each bit centred
+set slices {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
+set diffusions VDD
+set gates {}
+set index 0
+foreach bit $slices {
+    lappend gates GT$bit
+    lappend diffusions [expr {$index % 2 ? "VDD" : "RN"}]
+    incr index
+}
+draw::strip replica_slices p 420 840 VDD $diffusions $gates none
+
+# ------------------------------------------------------------------ NMOS
+draw::strip replica_input n 4500 720 VSS {RT RN RT} {VDD VDD} none
+draw::strip replica_tail n 10000 1000 VSS {VSS RT VSS} {VBN VBN} none
+draw::strip shift_sink_a n 4000 1000 VSS {GLR VSS GDR} {ISN ISN} none
+draw::strip shift_sink_b n 4000 1000 VSS {GRN VSS GRH} {ISN ISN} none
+draw::strip follower n 10000 1000 VSS {NF VDD NF VDD NF} {NA NA NA NA} none
+draw::strip follower_sink n 3420 2000 VSS {NF VSS} {VGR} none
+draw::strip amp_bias n 6840 2000 VSS {VSS ISP} {VGR} none
+draw::strip vbp_driver n 8000 1000 VSS {VSS VBP} {VGP} none
+draw::strip startup_sense n 2000 1000 VSS {VSS REL} {VGR} none
+draw::strip startup_follower n 2000 500 VSS {VDD VGR} {REL} none
+draw::strip startup_kick n 2000 500 VSS {ISP VSS} {REL} none
+draw::strip enable_n_a n 1000 150 VSS {VGR VSS ISN} {ENB ENB} none
+draw::strip enable_n_b n 1000 150 VSS {VGP VSS VBN} {ENB ENB} none
+draw::strip enable_n_c n 1000 150 VSS {REL VSS} {ENB} none
+
+# substrate taps within the tall row, which lies too far from the ring for latch-up
+draw::tap big_tap_a ptap 10000 VSS
+draw::tap big_tap_b ptap 10000 VSS
+
+# ------------------------------------------------------------------ resistors
+# Each segment carries the kit's head resistance, about 1 kohm, so the long
+# resistors use few long segments.
+draw::resistor divider_a 350 59000 {{NA - - NB}}
+draw::resistor divider_b 350 61500 {{NB - NF}}
+draw::resistor reference 1000 45000 {{VDD NA}}
+draw::resistor shift 350 50000 {{LR - GLR} {DR - GDR} {RN - GRN} {VDD - GRH}}
+
+# ------------------------------------------------------------------ floorplan
+draw::row amp      600  tail_ref pair_ref tail_shift pair_shift shift_source_a isp_diode \
+                        shift_source_b pair_load tail_load pair_tail tail_tail
+draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p
+draw::row loads    1000 replica_diodes replica_tuning replica_cross replica_cell_diodes
+draw::row slices   0    replica_slices
+draw::row replica  1000 shift_sink_a replica_input shift_sink_b
+draw::row big      1000 follower_sink big_tap_a follower big_tap_b replica_tail vbp_driver amp_bias
+draw::row small    800  startup_sense startup_follower startup_kick \
+                        tail_mirror_ref tail_mirror_shift enable_n_a enable_n_b enable_n_c \
+                        tail_mirror_load tail_mirror_tail
+draw::row load     600  load_left load_centre load_right
+draw::row diode    600  diode_left diode_centre diode_right
+draw::row switch   600  gate_switch_low load_lsb diode_lsb gate_switch_high
+draw::row divider  1000 divider_a divider_b
+draw::row shift    1500 reference shift
+
+draw::region amp     VDD VDD {amp pmisc}
+draw::region replica VDD VDD {loads slices}
+draw::region nmos    {}  VSS {big replica small}
+draw::region array   {}  VSS {load diode switch}
+draw::region poly    {}  VSS {divider shift}
+
+# ------------------------------------------------------------------ ring ties
+draw::tie amp_well     amp     top    VDD
+draw::tie replica_well replica top    VDD
+draw::tie nmos_sub     nmos    bottom VSS
+draw::tie array_sub    array   bottom VSS
+draw::tie poly_sub     poly    bottom VSS
+
+# ------------------------------------------------------------------ loop capacitors
+draw::capacitor vgr VGR VSS 30000 left  amp     3000
+draw::capacitor isn ISN VSS 30000 right amp     5000
+draw::capacitor vgp VGP VSS 20000 left  nmos    2000
+draw::capacitor vbp VBP VDD 10000 right nmos    2000
+draw::capacitor vbn VBN VSS 10000 right nmos   15000
+
+# ------------------------------------------------------------------ output
+# load reads an existing .mag, so an earlier run's cell is removed first and
+# the new drawing is not painted over the old one.
+file delete -force $cell.mag
+load $cell -force
+draw::build $cell
+save $cell.mag
+gds write $cell.gds
+quit -noprompt
