@@ -17,43 +17,56 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	test -s $@
 
 # ------------------------------------------------------------------ DRC
-# Magic's full rules on the GDS as written, then the kit's deck on one thread
+# Magic's full rules on the GDS as written, then the kit's deck on one thread.
+# Every cell is checked, and the target fails at the end if any cell failed.
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
-	@for cell in $(LAYOUT_CELLS); do \
+	@failed=; for cell in $(LAYOUT_CELLS); do \
 	    mkdir -p $(LAYOUT_DIR)/drc/$$cell && cp $(LAYOUT_DIR)/$$cell.gds $(LAYOUT_DIR)/drc/$$cell/ && \
 	    (cd $(LAYOUT_DIR)/drc/$$cell && CELL=$$cell $(MAGIC) $(CURDIR)/layout/drc.tcl > magic.log 2>&1) || \
-	        { grep '^DRC ' $(LAYOUT_DIR)/drc/$$cell/magic.log | head -20; echo "$$cell: Magic DRC failed" >&2; exit 1; }; \
+	        { grep '^DRC ' $(LAYOUT_DIR)/drc/$$cell/magic.log | head -20; echo "$$cell: Magic DRC failed" >&2; \
+	          failed="$$failed $$cell"; continue; }; \
 	    grep '^DRC COUNT' $(LAYOUT_DIR)/drc/$$cell/magic.log; \
 	    klayout -b -r $(KLAYOUT_DRC) -rd input=$(CURDIR)/$(LAYOUT_DIR)/$$cell.gds -rd top_cell=$$cell \
 	        -rd report=$(CURDIR)/$(LAYOUT_DIR)/drc/$$cell/klayout.lyrdb \
 	        -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1 > $(LAYOUT_DIR)/drc/$$cell/klayout.log 2>&1 && \
 	    $(PYTHON_EXE) -c 'import sys, klayout.rdb as rdb; db = rdb.ReportDatabase(""); db.load(sys.argv[1]); \
 	        print("KLayout DRC items", db.num_items()); sys.exit(db.num_items() > 0 or db.top_cell_name != sys.argv[2])' \
-	        $(LAYOUT_DIR)/drc/$$cell/klayout.lyrdb $$cell || { echo "$$cell: KLayout DRC failed" >&2; exit 1; }; \
-	done
+	        $(LAYOUT_DIR)/drc/$$cell/klayout.lyrdb $$cell || { echo "$$cell: KLayout DRC failed" >&2; failed="$$failed $$cell"; }; \
+	done; \
+	test -z "$$failed" || { echo "DRC failed:$$failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------ LVS
-# Magic extracts the flat layout and netgen compares it with the schematic
+# Magic extracts the flat layout and netgen compares it with the schematic.
+# netgen reports a match with property errors as a match, so the report is
+# also searched for them.
 lvs: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
-	@for cell in $(LAYOUT_CELLS); do \
+	@failed=; for cell in $(LAYOUT_CELLS); do \
 	    mkdir -p $(LAYOUT_DIR)/lvs/$$cell && cp $(LAYOUT_DIR)/$$cell.gds $(LAYOUT_DIR)/lvs/$$cell/ && \
 	    (cd $(LAYOUT_DIR)/lvs/$$cell && CELL=$$cell MODE=lvs $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1) && \
 	    (cd $(LAYOUT_DIR)/lvs/$$cell && netgen -batch lvs "$$cell.lvs.spice $$cell" "$(CURDIR)/spice/$$cell.spice $$cell" \
-	        $(CURDIR)/layout/netgen_setup.tcl netgen.rpt > netgen.log 2>&1) || { echo "$$cell: extraction or netgen failed" >&2; exit 1; }; \
-	    grep -q '^Final result: Circuits match uniquely' $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt || \
-	        { grep -A3 'Subcircuit summary' $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt; echo "$$cell: LVS mismatch, see $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt" >&2; exit 1; }; \
-	    echo "$$cell: circuits match uniquely"; \
-	done
+	        $(CURDIR)/layout/netgen_setup.tcl netgen.rpt > netgen.log 2>&1) || \
+	        { echo "$$cell: extraction or netgen failed" >&2; failed="$$failed $$cell"; continue; }; \
+	    if grep -q '^Final result: Circuits match uniquely' $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt && \
+	       ! grep -q '^Property errors were found' $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt; then \
+	        echo "$$cell: circuits match uniquely"; \
+	    else \
+	        grep -A3 'Subcircuit summary' $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt; \
+	        echo "$$cell: LVS mismatch, see $(LAYOUT_DIR)/lvs/$$cell/netgen.rpt" >&2; failed="$$failed $$cell"; \
+	    fi; \
+	done; \
+	test -z "$$failed" || { echo "LVS failed:$$failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------ extraction
 # capacitance only
 pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
-	@for cell in $(LAYOUT_CELLS); do \
+	@failed=; for cell in $(LAYOUT_CELLS); do \
 	    mkdir -p $(LAYOUT_DIR)/pex/$$cell && cp $(LAYOUT_DIR)/$$cell.gds $(LAYOUT_DIR)/pex/$$cell/ && \
 	    (cd $(LAYOUT_DIR)/pex/$$cell && CELL=$$cell MODE=pex $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1) && \
-	    test -s $(LAYOUT_DIR)/pex/$$cell/$$cell.pex.spice || { echo "$$cell: extraction failed" >&2; exit 1; }; \
-	    echo "$$cell: $(LAYOUT_DIR)/pex/$$cell/$$cell.pex.spice"; \
-	done
+	    test -s $(LAYOUT_DIR)/pex/$$cell/$$cell.pex.spice && \
+	        echo "$$cell: $(LAYOUT_DIR)/pex/$$cell/$$cell.pex.spice" || \
+	        { echo "$$cell: extraction failed" >&2; failed="$$failed $$cell"; }; \
+	done; \
+	test -z "$$failed" || { echo "extraction failed:$$failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------ picture
 layout-plot: $(LAYOUT_DIR)/aveloq_cell.gds
