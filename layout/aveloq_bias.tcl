@@ -101,18 +101,17 @@ foreach {amp ina inb out} {
     draw::strip tail_$amp p 8000 500 VDD [list VDD $tail] {ISP} none
     draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
 }
-draw::mirror tail_ref_right tail_ref
-draw::mirror tail_shift_right tail_shift
 draw::strip isp_diode p 8000 500 VDD {VDD ISP VDD} {ISP ISP} none
-draw::strip shift_source_a p 6000 500 VDD {GLR VDD GDR} {ISP ISP} none
-draw::strip shift_source_b p 6000 500 VDD {GRN VDD GRH} {ISP ISP} none
 
 # ------------------------------------------------------------------ start-up and enable, PMOS
 draw::strip startup_pullup p 420 8000 VDD {VDD SUM REL} {ENB ENB} none
 draw::strip enable_p p 1000 150 VDD {ISP VDD VBP} {EN EN} none
 
 # ------------------------------------------------------------------ replica loads
-# All VBP-gated loads, the VBP diode among them, share one diffusion.
+# All VBP-gated loads, the VBP diode among them, share one diffusion. The
+# shift sources of the replicas stand beside the loads.
+draw::strip shift_source_a p 6000 500 VDD {GLR VDD GDR} {ISP ISP} none
+draw::strip shift_source_b p 6000 500 VDD {GRN VDD GRH} {ISP ISP} none
 draw::strip replica_diodes p 650 150 VDD {LR VDD DR} {GLR GDR} none
 draw::strip replica_cell_diodes p 650 150 VDD {RN VDD RN} {GRN GRN} none
 draw::strip replica_tuning p 1430 150 VDD {LR VDD RN VDD VBP VDD} {VBP VBP VBP VBP VBP} none
@@ -159,10 +158,11 @@ draw::resistor reference 1000 45000 {{VDD NA}}
 draw::resistor shift 350 50000 {{LR - GLR} {DR - GDR} {RN - GRN} {VDD - GRH}}
 
 # ------------------------------------------------------------------ floorplan
-draw::row amp      600  tail_ref pair_ref tail_shift pair_shift shift_source_a isp_diode \
-                        shift_source_b pair_load tail_load pair_tail tail_tail
+draw::row amp      600  tail_ref pair_ref tail_shift pair_shift isp_diode \
+                        pair_load tail_load pair_tail tail_tail
 draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p
-draw::row loads    1000 replica_diodes replica_tuning replica_cross replica_cell_diodes
+draw::row loads    1000 shift_source_a replica_diodes replica_tuning replica_cross \
+                        replica_cell_diodes shift_source_b
 draw::row slices   0    replica_slices
 draw::row replica  1000 shift_sink_a replica_input shift_sink_b
 draw::row big      1000 follower_sink big_tap_a follower big_tap_b replica_tail vbp_driver amp_bias
@@ -177,7 +177,7 @@ draw::row shift    1500 reference shift
 
 draw::region amp     VDD VDD {amp pmisc}
 draw::region replica VDD VDD {loads slices}
-draw::region nmos    {}  VSS {big replica small}
+draw::region nmos    {}  VSS {replica big small}
 draw::region array   {}  VSS {load diode switch}
 draw::region poly    {}  VSS {divider shift}
 
