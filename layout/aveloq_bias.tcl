@@ -85,8 +85,8 @@ draw::strip gate_switch_p_b p 420 150 VDD {CG2 VGR CG3} {TB2 TB3} none
 draw::strip gate_switch_p_c p 420 150 VDD {CG4 VGR} {TB4} none
 
 # ------------------------------------------------------------------ amplifiers
-# Input pairs A B B A around the tail node, two fingers of 8 um each, with the
-# tail source beside. Every tail, the ISP diode and the shift sources copy ISP.
+# Each input pair shares its tail node between its two devices, with the tail
+# source beside. Every tail, the ISP diode and the shift sources copy ISP.
 foreach {amp ina inb out} {
     ref   NBS   VCTRL VGR
     shift VCTRL DRS   ISN
@@ -95,13 +95,15 @@ foreach {amp ina inb out} {
 } {
     set tail TAIL_[string toupper $amp]
     set da DA_[string toupper $amp]
-    draw::strip pair_$amp plvt 8000 350 VDD \
-        [list $da $tail $out $tail $da] \
-        [list $ina $inb $inb $ina] none
+    draw::strip pair_$amp plvt 16000 350 VDD [list $da $tail $out] [list $ina $inb] none
     draw::strip tail_$amp p 8000 500 VDD [list VDD $tail] {ISP} none
     draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
 }
-draw::strip isp_diode p 8000 500 VDD {VDD ISP VDD} {ISP ISP} none
+draw::strip isp_diode p 16000 500 VDD {VDD ISP} {ISP} none
+
+# well taps within the row, whose middle lies too far from the ring for latch-up
+draw::tap amp_tap_a ntap 16000 VDD
+draw::tap amp_tap_b ntap 16000 VDD
 
 # ------------------------------------------------------------------ start-up and enable, PMOS
 draw::strip startup_pullup p 420 8000 VDD {VDD SUM REL} {ENB ENB} none
@@ -134,7 +136,7 @@ draw::strip replica_input n 4500 720 VSS {RT RN RT} {VDD VDD} none
 draw::strip replica_tail n 10000 1000 VSS {VSS RT VSS} {VBN VBN} none
 draw::strip shift_sink_a n 4000 1000 VSS {GLR VSS GDR} {ISN ISN} none
 draw::strip shift_sink_b n 4000 1000 VSS {GRN VSS GRH} {ISN ISN} none
-draw::strip follower n 10000 1000 VSS {NF VDD NF VDD NF} {NA NA NA NA} none
+draw::strip follower n 40000 1000 VSS {VDD NF} {NA} none
 draw::strip follower_sink n 3420 2000 VSS {NF VSS} {VGR} none
 draw::strip amp_bias n 6840 2000 VSS {VSS ISP} {VGR} none
 draw::strip vbp_driver n 8000 1000 VSS {VSS VBP} {VGP} none
@@ -146,20 +148,19 @@ draw::strip enable_n_b n 1000 150 VSS {VGP VSS VBN} {ENB ENB} none
 draw::strip enable_n_c n 1000 150 VSS {REL VSS} {ENB} none
 
 # substrate taps within the tall row, which lies too far from the ring for latch-up
-draw::tap big_tap_a ptap 10000 VSS
-draw::tap big_tap_b ptap 10000 VSS
+draw::tap big_tap_a ptap 40000 VSS
+draw::tap big_tap_b ptap 40000 VSS
 
 # ------------------------------------------------------------------ resistors
-# Each segment carries the kit's head resistance, about 1 kohm, so the long
-# resistors use few long segments.
-draw::resistor divider_a 350 59000 {{NA - - NB}}
-draw::resistor divider_b 350 61500 {{NB - NF}}
+# one straight segment per schematic resistor
+draw::resistor divider_a 350 177000 {{NA NB}}
+draw::resistor divider_b 350 123000 {{NB NF}}
 draw::resistor reference 1000 45000 {{VDD NA}}
-draw::resistor shift 350 50000 {{LR - GLR} {DR - GDR} {RN - GRN} {VDD - GRH}}
+draw::resistor shift 350 100000 {{LR GLR} {DR GDR} {RN GRN} {VDD GRH}}
 
 # ------------------------------------------------------------------ floorplan
-draw::row amp      600  tail_ref pair_ref tail_shift pair_shift isp_diode \
-                        pair_load tail_load pair_tail tail_tail
+draw::row amp      600  tail_ref pair_ref tail_shift pair_shift amp_tap_a isp_diode \
+                        amp_tap_b pair_load tail_load pair_tail tail_tail
 draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p
 draw::row loads    1000 shift_source_a replica_diodes replica_tuning replica_cross \
                         replica_cell_diodes shift_source_b
@@ -172,14 +173,15 @@ draw::row small    800  startup_sense startup_follower startup_kick \
 draw::row load     600  load_left load_centre load_right
 draw::row diode    600  diode_left diode_centre diode_right
 draw::row switch   600  gate_switch_low load_lsb diode_lsb gate_switch_high
-draw::row divider  1000 divider_a divider_b
-draw::row shift    1500 reference shift
+draw::row divider  1000 divider_a
+draw::row feedback 1500 divider_b reference
+draw::row shift    1500 shift
 
 draw::region amp     VDD VDD {amp pmisc}
 draw::region replica VDD VDD {loads slices}
 draw::region nmos    {}  VSS {replica big small}
 draw::region array   {}  VSS {load diode switch}
-draw::region poly    {}  VSS {divider shift}
+draw::region poly    {}  VSS {divider feedback shift}
 
 # ------------------------------------------------------------------ ring ties
 draw::tie amp_well     amp     top    VDD

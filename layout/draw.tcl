@@ -17,6 +17,7 @@ namespace eval draw {
         island      270
         cut         170
         cut_inset    60
+        tap_inset   120
         endcap      130
         pad_top     220
         pad_bottom  550
@@ -245,6 +246,7 @@ proc draw::paint_strip {spec x0 base} {
     set sd $rule(sd)
     set half [expr {$rule(cut) / 2}]
     set strap [expr {$rule(strap) / 2}]
+    set inset [expr {$type in {ptap ntap} ? $rule(tap_inset) : $rule(cut_inset)}]
     lassign [islands $spec] width islands
     foreach island $islands {
         lassign $island dx diffusions gates
@@ -254,8 +256,8 @@ proc draw::paint_strip {spec x0 base} {
         set index 0
         foreach net $diffusions {
             set x [expr {$left + $index * ($sd + $l) + $sd / 2}]
-            rect $contact [expr {$x - $half}] [expr {$base + $rule(cut_inset)}] \
-                [expr {$x + $half}] [expr {$base + $w - $rule(cut_inset)}]
+            rect $contact [expr {$x - $half}] [expr {$base + $inset}] \
+                [expr {$x + $half}] [expr {$base + $w - $inset}]
             rect locali [expr {$x - $half}] [expr {$base + $rule(cut_inset) - 80}] \
                 [expr {$x + $half}] [expr {$base + $w + $rule(sd_li)}]
             set mcon [expr {$base + $w + $rule(sd_mcon)}]
