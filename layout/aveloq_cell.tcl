@@ -2,88 +2,91 @@
 # aveloq_cell.tcl   Magic drawing of the differential delay cell
 # ==============================================================================
 # Run by Magic in the output folder: writes aveloq_cell.mag and aveloq_cell.gds.
-# Sizes are in nm and follow spice/aveloq_cell.spice and spice/aveloq_slice.spice.
+# Sizes are in nm and follow spice/aveloq_cell.spice, spice/aveloq_slice.spice
+# and spice/aveloq_shift.spice.
 
 source [file join [file dirname [info script]] draw.tcl]
 
 set cell aveloq_cell
 
 # ------------------------------------------------------------------ nets
-draw::pairs {OUTP OUTN  INP INN  GD2P GD2N  GD3P GD3N  GD4P GD4N}
+draw::pairs {OUTP OUTN  INP INN  GP GN}
 
-draw::ports {VDD VSS INP INN OUTP OUTN VBN VBP VNW T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0}
+draw::ports {VDD VSS INP INN OUTP OUTN VBN VBP ISN ISP GT4 GT3 GT2 GT1 GT0}
 
-# ------------------------------------------------------------------ cross-coupled pair
-# xccp A, xccn B, in A A B B B B A A with the drains OUTP, OUTN, OUTN, OUTP
-draw::strip cross p 3500 150 VNW \
-    {VDD  OUTP VDD  OUTN VDD  OUTN VDD  OUTP VDD} \
-    {OUTN OUTN OUTP OUTP OUTP OUTP OUTN OUTN}
-
-# ------------------------------------------------------------------ base load
-# xbdp and xbtp as two fingers each
-draw::strip loadp p 2430 150 VDD \
-    {VDD  OUTP VDD  OUTP VDD} \
-    {OUTP OUTP VBP  VBP}
-draw::mirror loadn loadp
+# ------------------------------------------------------------------ loads
+# Every load is four fingers a side in A A B B B B A A, A on OUTP.
+set outputs {VDD OUTP VDD OUTN VDD OUTN VDD OUTP VDD}
+draw::strip cross p 5670 150 VDD $outputs {GN GN GP GP GP GP GN GN}
+draw::strip diode p 650 150 VDD $outputs {GP GP GN GN GN GN GP GP}
+draw::strip tuning p 1430 150 VDD $outputs {VBP VBP VBP VBP VBP VBP VBP VBP}
 
 # ------------------------------------------------------------------ trim slices
-# One unit is diode then tuning device, VDD to the output and back. The bits
-# are interleaved so that each has its centroid at the middle of the array.
-set slices {4 3 1 4 2 0 4 1 3 4}
+# One device of every slice in a strip, bit 0 in the middle and each bit
+# centred on it. Two rows of strips hold the two devices of each slice.
+set slices {4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 0 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4}
 set diffusions VDD
 set gates {}
+set index 0
 foreach bit $slices {
-    lappend diffusions OUTP VDD
-    lappend gates [expr {$bit < 2 ? "VDD" : "GD${bit}P"}] GT$bit
+    lappend gates GT$bit
+    lappend diffusions [expr {$index % 2 ? "VDD" : "OUTP"}]
+    incr index
 }
-draw::strip slicep p 420 150 VDD $diffusions $gates
-draw::mirror slicen slicep
+draw::strip slice_upper_p p 420 840 VDD $diffusions $gates
+draw::mirror slice_upper_n slice_upper_p
+draw::strip slice_lower_p p 420 840 VDD $diffusions $gates
+draw::mirror slice_lower_n slice_lower_p
 
-# ------------------------------------------------------------------ gate switches, PMOS
-# pull-up and transmission PMOS of each diode gate share the gate node
-draw::strip switchp p 420 150 VDD \
-    {VDD GD4P OUTP GD3P VDD GD2P OUTP} \
-    {T4  TB4  TB3  T3   T2  TB2} left
-draw::mirror switchn switchp
-draw::strip switcht p 420 150 VDD \
-    {VDD GT0 VBP GT1 VDD GT2 VBP GT3 VDD GT4 VBP} \
-    {T0  TB0 TB1 T1  T2  TB2 TB3 T3  T4  TB4} left
+# ------------------------------------------------------------------ shift
+draw::strip shift_source p 6000 500 VDD {GP VDD GN} {ISP ISP} none
+draw::strip shift_sink n 4000 1000 VSS {GP VSS GN} {ISNF ISNF} none
+draw::resistor shift 350 100000 {{OUTP GP} {OUTN GN}}
 
 # ------------------------------------------------------------------ input pair and tail
 # xinp A, xinn B, in A A B B B B A A around the shared TAIL
-draw::strip pair n 1000 150 VSS \
+draw::strip pair n 4500 720 VSS \
     {TAIL OUTN TAIL OUTP TAIL OUTP TAIL OUTN TAIL} \
     {INP  INP  INN  INN  INN  INN  INP  INP}
-draw::strip tail n 2000 500 VSS \
-    {VSS TAIL VSS TAIL VSS} \
-    {VBN VBN  VBN VBN}
+draw::strip tail n 10000 1000 VSS {VSS TAIL VSS TAIL VSS} {VBNF VBNF VBNF VBNF}
 
-# ------------------------------------------------------------------ gate switches, NMOS
-draw::strip nswitchp n 420 150 VSS {GD4P OUTP GD3P} {T4 T3} none
-draw::strip nswitch2p n 420 150 VSS {OUTP GD2P} {T2} none
-draw::mirror nswitchn nswitchp
-draw::mirror nswitch2n nswitch2p
-draw::strip nswitcht1 n 420 150 VSS {GT0 VBP GT1} {T0 T1} none
-draw::strip nswitcht2 n 420 150 VSS {GT2 VBP GT3} {T2 T3} none
-draw::strip nswitcht3 n 420 150 VSS {GT4 VBP} {T4} none
+# substrate taps beside the tail, whose middle lies too far from the ring for latch-up
+draw::tap tail_tap_a ptap 10000 VSS
+draw::tap tail_tap_b ptap 10000 VSS
+
+# ------------------------------------------------------------------ bias filters
+draw::resistor filter_vbn 350 20000 {{VBN VBNF}}
+draw::resistor filter_isn 350 50000 {{ISN ISNF}}
 
 # ------------------------------------------------------------------ floorplan
 draw::row cross   0    cross
-draw::row load    1000 loadp loadn
-draw::row slice   1000 slicep slicen
-draw::row switch  600  switchp switcht switchn
+draw::row diode   0    diode
+draw::row tuning  0    tuning
+draw::row upper   1000 slice_upper_p slice_upper_n
+draw::row lower   1000 slice_lower_p slice_lower_n
+draw::row source  0    shift_source
 draw::row pair    0    pair
-draw::row tail    0    tail
-draw::row nswitch 600  nswitchp nswitch2p nswitcht1 nswitcht2 nswitcht3 nswitch2n nswitchn
+draw::row tail    1000 shift_sink tail_tap_a tail tail_tap_b
+draw::row shift   0    shift
+draw::row filter  1500 filter_vbn filter_isn
 
-draw::region cross VNW VNW {cross}
-draw::region load  VDD VDD {load slice switch}
-draw::region nmos  {}  VSS {pair tail nswitch}
+# Each region stays low enough for every diffusion to lie within 15 um of its ring.
+draw::region load  VDD VDD {cross diode tuning source}
+draw::region slice VDD VDD {upper lower}
+draw::region nmos  {}  VSS {pair tail}
+draw::region poly  {}  VSS {shift filter}
 
 # ------------------------------------------------------------------ ring ties
-draw::tie cross_well cross bottom VNW
 draw::tie load_well  load  top    VDD
-draw::tie substrate  nmos  bottom VSS
+draw::tie slice_well slice top    VDD
+draw::tie nmos_sub   nmos  bottom VSS
+draw::tie poly_sub   poly  bottom VSS
+
+# ------------------------------------------------------------------ capacitors
+draw::capacitor shift_p    GP   OUTP 7000  left  load 2000
+draw::capacitor shift_n    GN   OUTN 7000  right load 4500
+draw::capacitor filter_vbn VBNF VSS  15000 left  nmos 2000
+draw::capacitor filter_isn ISNF VSS  12000 right nmos 5500
 
 # ------------------------------------------------------------------ output
 # load reads an existing .mag, so an earlier run's cell is removed first and

@@ -11,8 +11,11 @@ PYTHON_EXE   ?= python3
 .PHONY: layout lvs pex layout-plot
 
 # ------------------------------------------------------------------ drawing
+# Magic exits with 0 when the script stops on an error, so an old GDS is
+# removed first and the test below catches a drawing that was not written.
 $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(LAYOUT_DIR)
+	rm -f $@
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.draw.log 2>&1
 	test -s $@
 
