@@ -165,11 +165,10 @@ draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_swit
 draw::row loads    1000 shift_source_a replica_diodes replica_tuning replica_cross \
                         replica_cell_diodes shift_source_b
 draw::row slices   0    replica_slices
-draw::row replica  1000 shift_sink_a replica_input shift_sink_b
-draw::row big      1000 follower_sink big_tap_a follower big_tap_b replica_tail vbp_driver amp_bias
-draw::row small    800  startup_sense startup_follower startup_kick \
-                        tail_mirror_ref tail_mirror_shift enable_n_a enable_n_b enable_n_c \
-                        tail_mirror_load tail_mirror_tail
+draw::row nmos     1000 startup_sense startup_follower startup_kick tail_mirror_ref tail_mirror_shift \
+                        shift_sink_a replica_input follower_sink big_tap_a follower big_tap_b \
+                        replica_tail shift_sink_b vbp_driver amp_bias tail_mirror_load tail_mirror_tail \
+                        enable_n_a enable_n_b enable_n_c
 draw::row load     600  load_left load_centre load_right
 draw::row diode    600  diode_left diode_centre diode_right
 draw::row switch   600  gate_switch_low load_lsb diode_lsb gate_switch_high
@@ -179,7 +178,7 @@ draw::row shift    1500 shift
 
 draw::region amp     VDD VDD {amp pmisc}
 draw::region replica VDD VDD {loads slices}
-draw::region nmos    {}  VSS {replica big small}
+draw::region nmos    {}  VSS {nmos}
 draw::region array   {}  VSS {load diode switch}
 draw::region poly    {}  VSS {divider feedback shift}
 
