@@ -72,5 +72,6 @@ pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 	test -z "$$failed" || { echo "extraction failed:$$failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------ picture
-layout-plot: $(LAYOUT_DIR)/aveloq_cell.gds
-	$(PYTHON_EXE) scripts/plot_layout.py $< doc/layout.png
+layout-plot: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_cell.gds doc/layout.png 800 650
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_bias.gds doc/layout_bias.png 800 650
