@@ -9,7 +9,7 @@ TEMP    ?=
 AT      := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
 SIM     := signoff sim $(CONFIG)
 
-.PHONY: all rtl bench trim pushing span loop bias test signoff model clean
+.PHONY: all rtl bench trim pushing loop bias test signoff model clean
 
 all: rtl
 
@@ -29,10 +29,12 @@ bench: rtl
 trim: rtl
 	$(SIM) trim --corner $(CORNER) $(AT)
 
+# The pushing bench steps VDD from 1.62 to 1.98 V itself.
 pushing: rtl
-	$(SIM) pushing --corner $(CORNER)
+	@if [ -n "$(VDD)" ]; then echo "make pushing: the bench sets VDD itself; give CORNER and TEMP only" >&2; exit 2; fi
+	$(SIM) pushing --corner $(CORNER) $(AT)
 
-span loop bias: rtl
+loop bias: rtl
 	$(SIM) $@ --corner $(CORNER) $(AT)
 
 # ------------------------------------------------------------------ tests
@@ -45,7 +47,7 @@ signoff: rtl
 
 # ------------------------------------------------------------------ later work
 model:
-	@echo "make model: the Verilog-A model is not built yet (pending row aveloq:spec:model_agreement)" >&2; exit 1
+	@echo "make model: the Verilog-A model is not built yet (pending row model)" >&2; exit 1
 
 clean:
 	rm -rf build

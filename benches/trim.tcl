@@ -24,8 +24,8 @@ set settle  0.2e-6
 set window  0.15e-6
 set points  {1.1 1.2 0.9 0.8}
 
-# step cap, 1/35 of the LO period
-set tmax    70e-12
+# step cap for the idle start; the ring's own edges set the step once it runs
+set tmax    1e-9
 set stop    [expr {$deadline + [llength $points] * ($settle + $window) + 0.1e-6}]
 
 source [file join [file dirname [file normalize [info script]]] command.tcl]
@@ -57,20 +57,23 @@ foreach vtune $points {
         "  delete all"
 }
 
-# The run stops at DONE and then steps VTUNE through the points. The logic has
-# its own supply, so i(vdd) is the macro's and its LO load's alone.
+# The run stops at DONE and then steps VTUNE through the points. The macro and
+# its LO load sit behind a 0 V source, so i(vmacro) is their current alone.
+# With the logic on a second ideal supply instead, every time point took 40
+# Newton iterations while the ring was idle (30 times the CPU).
 # ngspice lowers trtol from 7 to 1 once a circuit holds an XSPICE device,
-# which more than doubles the time points of the ring. With the step capped at
-# tmax, trtol = 15 stays within 0.05 % of a tight reference. KLU saves a
-# quarter of the matrix time here. Its first operating-point attempts fail
-# with the bridges in the circuit, and source stepping then finds the point.
+# which more than doubles the time points of the ring; xtrtol puts back 7.
+# At 1 ns step cap and trtol 7 the ring runs within 0.25 % of a reference at
+# 10 ps and trtol 1, while trtol 15 is 1.3 to 2 % slow. KLU saves a quarter of
+# the matrix time here. Its first operating-point attempts fail with the
+# bridges in the circuit, and source stepping then finds the point.
 set deck [join [list \
     "Aveloq trim search in d_cosim, then the tuning points at the read-back code" \
     [common] \
     ".include \"$folder/trim_logic.spice\"" \
     ".param vtune=1.0" \
     "vdd     vdd      0 {vdd}" \
-    "vlogic  vlogic   0 {vdd}" \
+    "vmacro  vdd      vddm 0" \
     "xvctrl  vdd 0 vctrl vctrl_filter" \
     "vref    refsrc   0 pulse(0 {vdd} 100n 100p 100p 499.9n 1u)" \
     "rref    refsrc   ref 50" \
@@ -78,16 +81,16 @@ set deck [join [list \
     "rrst    rstsrc   rst_n 50" \
     "vstart  startsrc 0 pwl(0 0 2u 0 2.0001u {vdd} 2.9u {vdd} 2.9001u 0)" \
     "rstart  startsrc start 50" \
-    "xlogic  vlogic 0 ref rst_n start 0 0 0 0 0 0 clki en trim4 trim3 trim2 trim1 trim0" \
+    "xlogic  vdd 0 ref rst_n start 0 0 0 0 0 0 clki en trim4 trim3 trim2 trim1 trim0" \
     "+ done error range code4 code3 code2 code1 code0" \
     "+ count7 count6 count5 count4 count3 count2 count1 count0 trim_logic" \
-    "xdut    vdd 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq" \
-    "xload   vdd 0 i q clki lo_load_clock" \
+    "xdut    vddm 0 vctrl en trim4 trim3 trim2 trim1 trim0 i q aveloq" \
+    "xload   vddm 0 i q clki lo_load_clock" \
     ".option klu" \
     ".tran 1n $stop 0 $tmax" \
     ".control" \
-    "set xtrtol=15" \
-    "save v(i) i(vdd) [lmap bit $bits {string cat v($bit)}]" \
+    "set xtrtol=7" \
+    "save v(i) i(vmacro) [lmap bit $bits {string cat v($bit)}]" \
     "stop when v(done) > [expr {0.75 * $vdd}]" \
     "stop when time > $deadline" \
     "run" \
@@ -100,7 +103,7 @@ set deck [join [list \
     "end" \
     "set wr_singlescale" \
     "set wr_vecnames" \
-    "wrdata search.txt v(i) i(vdd) v(done) v(error) v(range)" \
+    "wrdata search.txt v(i) i(vmacro) v(done) v(error) v(range)" \
     "let last = length(time) - 1" \
     "foreach bit [join $bits]" \
     "  let final_\$bit = v(\$bit)\[last\]" \
@@ -149,7 +152,7 @@ try {
     lappend stalled 1.0
 }
 
-set supply [measure::column $wave i(vdd)]
+set supply [measure::column $wave i(vmacro)]
 set first  [lsearch -sorted -real -bisect $times $from]
 set last   [lsearch -sorted -real -bisect $times $to]
 set charge 0.0
@@ -157,7 +160,7 @@ for {set index $first} {$index < $last} {incr index} {
     set charge [expr {$charge + ([lindex $supply $index] + [lindex $supply $index+1]) / 2.0
         * ([lindex $times $index+1] - [lindex $times $index])}]
 }
-measure::print idd_ma [expr {-$charge / ([lindex $times $last] - [lindex $times $first]) * 1e3}]
+measure::print idd_ma [expr {$charge / ([lindex $times $last] - [lindex $times $first]) * 1e3}]
 
 # ------------------------------------------------------------------ tuning points
 # Each point is counted over the end of its interval, and a second count over

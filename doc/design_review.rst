@@ -121,7 +121,7 @@ The findings are listed in the following table.
        included, about 1.17 times nominal at a 1.6:1 span, checked at ff
        too.
      - Recorded step check over mismatch at tt, ss and ff
-     - Not built yet
+     - Not built yet (pending row mismatch_steps)
    * - 11
      - The search starts at code 16, which on a fast die runs far above
        403.5 MHz, so the counter runs faster than a 403.5 MHz clock
@@ -131,23 +131,149 @@ The findings are listed in the following table.
        applied by the search or by LOAD can give (from the span runs and
        the crossings, with margin), and VCO/2 at half of it.
      - Row logic_slack
-     - Not built yet
+     - Not built yet (pending row vco_clock_constraint)
+   * - 12
+     - At N0 = 40 the 3-sigma 15-to-16 step is 3.45 % and the trim error
+       2.43 %, and an N0 that holds 2.6 % leaves too little range.
+     - Blocks lo_trimmed at 3 sigma
+     - Product trim: the code scales the reference through 36 + code
+       double units on the bias side as well as the load slices, so the
+       range is a product of two.
+     - Recorded run of every step over 20 mismatch samples at tt, ss and
+       ff
+     - Not run yet (pending row mismatch_steps)
+   * - 13
+     - The plan's CPU table summed to 160 CPU-min, with 20 CPU-min trim
+       runs.
+     - Costs CI time on a 2-core machine
+     - Benches run from the operating point with a 1 ns step cap where the
+       ring is idle, and the trim run stops at DONE.
+     - CPU time of each bench in the sign-off report
+     - The trim run is still longer than 15 CPU-min (pending row
+       trim_cpu)
 
-3. Open design issue
+3. Repairs after the first cut
+==============================
+
+The first cut was reviewed against its own runs. Each fault found there is
+listed below with the test, bench change or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - #
+     - Fault
+     - Covered by
+     - Status
+   * - 1
+     - Junction areas of a wide device copied onto a narrow one
+     - scripts/check_netlist.tcl in ``make test`` reads every netlist and
+       fails on ad, as, pd or ps that do not follow the device's own width
+       and on any m multiplier
+     - Built, with the case tests/cases/junctions.spice
+   * - 2
+     - The phase metric read 0 with Q leading I
+     - Signed phase error (Q leading reads near 180 degrees), swapped I and
+       Q case in tests/measure.test
+     - Built
+   * - 3
+     - tune_high met on a tuning curve that was not monotonic
+     - The trim bench measures VTUNE 0.8, 0.9, 1.0, 1.1 and 1.2 V at the
+       read-back code, and a curve that falls anywhere gives neither tune
+       row a figure
+     - Built
+   * - 4
+     - Start-up checked only at VTUNE = 1.0 V and code 16
+     - Row startup_tuning: full swing on both outputs at VTUNE 0.8 and
+       1.2 V and codes 0 and 31 at every corner, and a small-swing mode
+       fails it
+     - Built. It fails at ss, VTUNE 0.8 V (section 4)
+   * - 5
+     - Code 31 measured before it had settled
+     - The macro bench runs from the operating point and gives no figure
+       unless the two halves of its window agree within 0.02 % in
+       frequency and 0.5 degree in phase
+     - Built
+   * - 6
+     - Loop and bias benches not loaded as the product
+     - Both benches use the product netlist with kit buffers driving EN
+       and TRIM and the LO load on I and Q
+     - Built
+   * - 7
+     - Pushing bench fixed at code 16
+     - benches/pushing.sp takes the code from the corner
+     - Built
+   * - 8
+     - No flag when 403.5 MHz lies outside the codes
+     - RANGE output, logic testbench cases at both ends
+     - Built
+   * - 9
+     - A search started without a rising edge of START after reset
+     - Search only on a rising edge seen after reset, logic testbench case
+       with START held through reset
+     - Built
+   * - 10
+     - Duty and phase window overlapped the bias settling at ss
+     - Steady run from the operating point with the settle check of
+       repair 5
+     - Built
+   * - 11
+     - A planted patch that applied only with fuzz
+     - tests/faults/startup_open.patch remade to apply exactly
+     - Built
+   * - 12
+     - Missing wire estimates on I, Q, EN and VCTRL, unexplained bias
+       sizes, minimum-length buffer mirrors, documents that disagreed with
+       the netlists
+     - Wire capacitors on every top-level net, a reason beside each bias
+       device
+     - Wire estimates and bias reasons built. The buffer mirrors and the
+       documents are redone with the buffer (section 4)
+   * - 13
+     - RST_N unsynchronised, logic inputs without a kit input cell
+     - Reset synchroniser in the RTL, clkbuf_1 input cells in the trim
+       bench
+     - Built
+   * - 14
+     - Steps over mismatch not checked
+     - Recorded run of every step over 20 mismatch samples at tt, ss and
+       ff
+     - Not run yet (pending row mismatch_steps)
+   * - 15
+     - The results table split quoted CSV fields
+     - scripts/results_table.tcl parses CSV, with a test
+     - Built
+   * - 16
+     - Search and tuning runs loaded I and Q differently
+     - One LO fixture with the divider's clock buffer for both
+     - Built
+   * - 17
+     - README without set-up, run times or exit codes; make pushing ignored
+       VDD and TEMP; stubs cited a pending key that did not exist; figures
+       without their run
+     - README and Makefile, every figure in the datasheet and this table
+       names its run
+     - Built
+   * - 18
+     - Duty cycle left 46 to 54 % in 8 of 40 outputs at tt and 20 of 40
+       at ss over mismatch
+     - The macro bench prints the duty cycle of every mismatch sample
+     - Open. The ring's mismatch dominates (section 4)
+
+4. Open design issue
 ====================
 
-The first cut follows the plan's split load, but a two-cell ring only
-oscillates when the cross-coupled pair regenerates at the crossing point of
-the two outputs. With the tuning PMOS on VBP as the main load, the load's
-current-source shape puts the crossing only 0.4 V below VDD, where the
-cross-coupled pair is below threshold, and the ring does not oscillate. The
-first cut therefore gives the diode the larger share and forward-biases the
-cross-coupled pair's n-well. The diode's corner spread then returns, so the
-frequency at a fixed code spreads far more than 1.6:1 (the README's
-results table gives the figures of the sign-off run). The next attempt must take
-the frequency-setting current from the res_high_po reference while keeping a
-convex load: either an n-well bias loop on the diode loads, or a tail
-current set from VTUNE/R with the replica loop adjusting the load. The same
-attempt must size the cross-coupled pair and the loads for matching, since
-the latch that the ring relies on multiplies their mismatch into I/Q phase
-error, and must make the tuning curve monotonic from 0.8 to 1.2 V.
+The third attempt at the frequency spread takes the load current from a
+res_high_po reference, shifts the diode and cross-coupled gates instead of
+the well, and trims through the reference mirror as well as the slices. At
+a fixed code the nominal frequency now stays within about 2 % over ss, tt
+and ff with their resistor corners, so the corner spread of findings 1, 10
+and 11 is closed on the nominal circuit. What remains is the ring's
+behaviour under mismatch and at the slow corner: the two-cell ring swings
+over only about half of the range that its replicas set, so offsets in the
+cells and replicas spread the frequency, I/Q phase and duty cycle far
+beyond their budgets, and at ss and 1.62 V the output buffer's latch no
+longer resolves the smaller swing. The failure note on the ring's partial
+swing gives the figures, and the cell note the sensitivity of the phase to
+each device group.

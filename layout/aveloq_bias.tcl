@@ -155,7 +155,7 @@ draw::tap big_tap_b ptap 40000 VSS
 # one straight segment per schematic resistor
 draw::resistor divider_a 350 177000 {{NA NB}}
 draw::resistor divider_b 350 123000 {{NB NF}}
-draw::resistor reference 1000 45000 {{VDD NA}}
+draw::resistor reference 1000 66000 {{VDD NA}}
 draw::resistor shift 350 100000 {{LR GLR} {DR GDR} {RN GRN} {VDD GRH}}
 
 # ------------------------------------------------------------------ floorplan

@@ -61,8 +61,8 @@ xsu_k   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * a share of VGS(MF) below NA, and its own current also flows in R1, so the
 * base current is (VTUNE - V_OFF) / R1 with V_OFF = VGS(MF) (RA + R1) /
 * (RA + RB), about 0.35 V. A share of a gate voltage does not follow VDD.
-* 14.7 kohm, 43 uA at VTUNE = 1.0 V
-xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=45
+* 21.6 kohm, 30 uA at VTUNE = 1.0 V
+xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=66
 xmf     VDD   NA    NF    VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
 + ad=0.9918 as=0.9918 pd=7.42 ps=7.42
