@@ -12,8 +12,8 @@
 XPASS_N   BIAS  EN    VBN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XPASS_P   BIAS  ENB   VBN   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XGROUND   BIAS  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ only discharges gates
-XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 56 uA
-XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 56 uA
+XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 12 uA at tt
+XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 12 uA at tt
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -37,6 +37,23 @@ XREFP     CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  
 XREFN     CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one VBN unit, half the tail
 XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
+
+* ------------------------------------------------------------------------------
+* Duty feedback
+* ------------------------------------------------------------------------------
+* A resistor from each first inverter's output back to its input (LATCHP to
+* CONVN, LATCHN to CONVP) centres the conversion node on that inverter's own
+* threshold, which holds the duty near 50 % at every corner. Taken from OUT
+* instead, the loop has three inversions and the operating point fails at ff.
+* Below 100 kohm, or with slower conversion, the loop skips cycles. The gates
+* open the path while EN is low, or it would carry 18 uA against the hold
+* devices, and sit at the resistor's far end to keep CONV small.
+XFBN_N    FBN   EN    LATCHP VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
+XFBN_P    FBN   ENB   LATCHP VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
+XFBP_N    FBP   EN    LATCHN VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
+XFBP_P    FBP   ENB   LATCHN VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
+XRFBN     FBN   CONVN VSS        sky130_fd_pr__res_high_po w=0.35 l=100                         $ 100 kohm, up to 9 uA against 6 uA references
+XRFBP     FBP   CONVP VSS        sky130_fd_pr__res_high_po w=0.35 l=100                         $ 100 kohm, up to 9 uA against 6 uA references
 
 * ------------------------------------------------------------------------------
 * First inverters and latch
@@ -76,5 +93,7 @@ CLATCHP   LATCHP VSS 1f  $ wire
 CLATCHN   LATCHN VSS 1f  $ wire
 COUTB     OUTB   VSS 2f  $ wire
 CTWIN     TWIN   VSS 2f  $ wire
+CFBN      FBN    VSS 1f  $ wire
+CFBP      FBP    VSS 1f  $ wire
 
 .ends aveloq_buffer
