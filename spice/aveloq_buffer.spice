@@ -39,35 +39,18 @@ XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  
 XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 
 * ------------------------------------------------------------------------------
-* Duty feedback
-* ------------------------------------------------------------------------------
-* A resistor from each first inverter's output back to its input (LATCHP to
-* CONVN, LATCHN to CONVP) centres the conversion node on that inverter's own
-* threshold, which holds the duty near 50 % at every corner. Taken from OUT
-* instead, the loop has three inversions and the operating point fails at ff.
-* Below 100 kohm, or with slower conversion, the loop skips cycles. The gates
-* open the path while EN is low, or it would carry 18 uA against the hold
-* devices, and sit at the resistor's far end to keep CONV small.
-XFBN_N    FBN   EN    LATCHP VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
-XFBN_P    FBN   ENB   LATCHP VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
-XFBP_N    FBP   EN    LATCHN VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
-XFBP_P    FBP   ENB   LATCHN VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, off while disabled
-XRFBN     FBN   CONVN VSS        sky130_fd_pr__res_high_po w=0.35 l=100                         $ 100 kohm, up to 9 uA against 6 uA references
-XRFBP     FBP   CONVP VSS        sky130_fd_pr__res_high_po w=0.35 l=100                         $ 100 kohm, up to 9 uA against 6 uA references
-
-* ------------------------------------------------------------------------------
 * First inverters and latch
 * ------------------------------------------------------------------------------
 * The weak latch pulls the complementary edges together, which averages out
 * the rise and fall skew of the conversion nodes.
-XLATCHP_N LATCHP CONVN VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ twice minimum for threshold match
-XLATCHP_P LATCHP CONVN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18  $ threshold near VDD/2
-XLATCHN_N LATCHN CONVP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ twice minimum for threshold match
-XLATCHN_P LATCHN CONVP VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.8  l=0.15 ad=0.522 as=0.522 pd=4.18  ps=4.18  $ threshold near VDD/2
-XKEEPP_N  LATCHP LATCHN VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ half the first inverter
-XKEEPP_P  LATCHP LATCHN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ half the first inverter
-XKEEPN_N  LATCHN LATCHP VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ half the first inverter
-XKEEPN_P  LATCHN LATCHP VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ half the first inverter
+XLATCHP_N LATCHP CONVN VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78  $ threshold at the middle of the CONV swing
+XLATCHP_P LATCHP CONVN VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ threshold at the middle of the CONV swing
+XLATCHN_N LATCHN CONVP VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78  $ threshold at the middle of the CONV swing
+XLATCHN_P LATCHN CONVP VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.5  l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ threshold at the middle of the CONV swing
+XKEEPP_N  LATCHP LATCHN VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weaker than the first inverter
+XKEEPP_P  LATCHP LATCHN VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ weaker than the first inverter
+XKEEPN_N  LATCHN LATCHP VSS VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ weaker than the first inverter
+XKEEPN_P  LATCHN LATCHP VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ weaker than the first inverter
 
 * ------------------------------------------------------------------------------
 * Output stage
@@ -93,7 +76,5 @@ CLATCHP   LATCHP VSS 1f  $ wire
 CLATCHN   LATCHN VSS 1f  $ wire
 COUTB     OUTB   VSS 2f  $ wire
 CTWIN     TWIN   VSS 2f  $ wire
-CFBN      FBN    VSS 1f  $ wire
-CFBP      FBP    VSS 1f  $ wire
 
 .ends aveloq_buffer
