@@ -9,17 +9,22 @@
 * ------------------------------------------------------------------------------
 * With VBN near 1 V the nfet pass device is off at ss, 1.62 V and 0 C. The
 * pfet carries the bias there, with about 80 kohm.
+* The bias generator holds VBN near 0.79 V at tt, where one unit carries only
+* 6 uA. The tail therefore takes four units. With two, the conversion nodes
+* were too slow against their own mismatch, and some samples stopped toggling.
 XPASS_N   BIAS  EN    VBN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XPASS_P   BIAS  ENB   VBN   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XGROUND   BIAS  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ only discharges gates
-XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 12 uA at tt
-XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give 12 uA at tt
+XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
+XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
+XTAIL3    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
+XTAIL4    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-XINP      LOADP INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.25 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ offset against input capacitance
-XINN      LOADN INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.5  l=0.25 ad=0.435 as=0.435 pd=3.58  ps=3.58  $ offset against input capacitance
+XINP      LOADP INP   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.25 ad=0.377 as=0.377 pd=3.18  ps=3.18  $ as much gate as the ring node allows
+XINN      LOADN INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=1.3  l=0.25 ad=0.377 as=0.377 pd=3.18  ps=3.18  $ as much gate as the ring node allows
 XLOADP    LOADP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small node, fast mirror
 XLOADN    LOADN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small node, fast mirror
 XOFFP     LOADP EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
@@ -33,8 +38,10 @@ XOFFN     LOADN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  
 * happens at the input crossing.
 XUPP      CONVP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
 XUPN      CONVN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
-XREFP     CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one VBN unit, half the tail
-XREFN     CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one VBN unit, half the tail
+XREFP1    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
+XREFP2    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
+XREFN1    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
+XREFN2    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
 XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 
