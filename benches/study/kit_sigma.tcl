@@ -2,7 +2,7 @@
 # kit_sigma.tcl   Kit mismatch sigma of the macro's device geometries
 # ==============================================================================
 # Usage: tclsh benches/study/kit_sigma.tcl [corner CORNER] [count N] [seed S]
-#            [simulate 0|1]
+#            [simulate 0|1] [only NAME,NAME...]
 #
 # Each geometry is drawn count times in one operating point with the kit's
 # mismatch switched on: every instance evaluates its own draw. A MOSFET is
@@ -16,7 +16,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here sensitivity_netlist.tcl]
 
-set options [dict create corner tt count 200 seed 1 simulate 1]
+set options [dict create corner tt count 200 seed 1 simulate 1 only ""]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -62,11 +62,26 @@ set geometries {
     shiftres   r    0.35 100  1  1e-6   "shift resistor"
     r1         r    1    45   1  1e-6   "reference resistor R1"
     ra         r    0.35 177  1  1e-6   "divider resistor RA"
+    sink16     n    16   4    1  5e-6   "shift sink, sixteen times the area"
+    source24   p    24   2    1  3e-6   "shift source, sixteen times the area"
+    diode4l    p    1.3  0.3  4  8e-6   "cell diode, four times the area, four fingers"
+    tuning4l   p    2.86 0.3  4  8e-6   "cell tuning, four times the area, four fingers"
+}
+
+# a subset by name, for a quick look at new sizes
+if {$only ne ""} {
+    set chosen {}
+    foreach {name device w l fingers current what} $geometries {
+        if {$name in [split $only ,]} {
+            lappend chosen $name $device $w $l $fingers $current $what
+        }
+    }
+    set geometries $chosen
 }
 
 # ------------------------------------------------------------------ deck
 set out [expr {[info exists env(OUT)] ? $env(OUT) : [file join $root build study]}]
-set folder [file join [file normalize $out] kit_sigma_$corner]
+set folder [file join [file normalize $out] kit_sigma_$corner[expr {$only eq "" ? "" : "_subset"}]]
 file mkdir $folder
 set channel [open [file join $folder models.spice] w]
 puts $channel [join [netlist::models $process $res $cap 1] \n]

@@ -1,16 +1,26 @@
 # ==============================================================================
 # phase_share.tcl   Phase sigma per device group from offsets and kit sigma
 # ==============================================================================
-# Usage: tclsh benches/study/phase_share.tcl RESULTS KIT_TABLE
+# Usage: tclsh benches/study/phase_share.tcl RESULTS KIT_TABLE... [GROUP=GEOMETRY ...]
 #
 # RESULTS is the results.txt of a sensitivity table run (the last table in it
-# is read), KIT_TABLE the table.txt of kit_sigma at the same corner.
+# is read), KIT_TABLE the table.txt of kit_sigma at the same corner; later
+# tables add geometries. GROUP=GEOMETRY takes another geometry for a group
+# whose devices were resized (sinkp=sink16).
 
 package require Tcl 8.6
 
-lassign $argv resultsPath kitPath
-if {$kitPath eq ""} {
-    puts stderr "usage: tclsh benches/study/phase_share.tcl RESULTS KIT_TABLE"
+set kitPaths {}
+set resized [dict create]
+foreach argument [lassign $argv resultsPath] {
+    if {[regexp {^(\w+)=(\w+)$} $argument -> group kit]} {
+        dict set resized $group $kit
+    } else {
+        lappend kitPaths $argument
+    }
+}
+if {![llength $kitPaths]} {
+    puts stderr "usage: tclsh benches/study/phase_share.tcl RESULTS KIT_TABLE... \[GROUP=GEOMETRY ...\]"
     exit 2
 }
 
@@ -22,12 +32,14 @@ proc lines {path} {
 }
 
 # ------------------------------------------------------------------ kit sigma
-foreach line [lines $kitPath] {
-    if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] eq "name"} {
-        continue
+foreach kitPath $kitPaths {
+    foreach line [lines $kitPath] {
+        if {$line eq "" || [string index $line 0] eq "#" || [lindex $line 0] eq "name"} {
+            continue
+        }
+        set sigma([lindex $line 0]) [lindex $line 7]
+        set geometry([lindex $line 0]) "[lindex $line 2]/[lindex $line 3] x[lindex $line 4]"
     }
-    set sigma([lindex $line 0]) [lindex $line 7]
-    set geometry([lindex $line 0]) "[lindex $line 2]/[lindex $line 3] x[lindex $line 4]"
 }
 
 # ------------------------------------------------------------------ slopes
@@ -65,6 +77,9 @@ puts [format "%-20s %-16s %9s %9s %9s %9s %9s" \
     "" "" "" "" "deg/unit" "deg/unit" ""]
 set total 0.0
 foreach {name suffix kit count unit} $groups {
+    if {[dict exists $resized $suffix]} {
+        set kit [dict get $resized $suffix]
+    }
     set sum 0.0
     set cells {}
     foreach k {1 2} {

@@ -1,7 +1,7 @@
 # ==============================================================================
 # sensitivity.tcl   Phase, duty and frequency per device-group offset
 # ==============================================================================
-# Usage: tclsh benches/study/sensitivity.tcl check|nominal|pair|short|table|cell|cell2|bias|GROUP \
+# Usage: tclsh benches/study/sensitivity.tcl check|nominal|pair|shift|short|table|cell|cell2|bias|GROUP \
 #            [corner CORNER] [vtune V] [code N] [settle NS] [window NS] [step MV]
 #
 # Every run starts from the operating point with EN high and cell 1 latched
@@ -86,6 +86,9 @@ switch -- $mode {
     pair {
         set runs {nominal c1_sinkp c1_tp}
     }
+    shift {
+        set runs {nominal c1_sinkp c1_sourcep}
+    }
     table {
         set runs nominal
         foreach k {1 2} {
@@ -107,7 +110,7 @@ switch -- $mode {
     default {
         set runs [list nominal {*}[lrange $argv 0 0]]
         if {![dict exists $groups $mode]} {
-            puts stderr "usage: tclsh benches/study/sensitivity.tcl check|nominal|pair|short|table|cell|cell2|bias|GROUP \[key value ...\]"
+            puts stderr "usage: tclsh benches/study/sensitivity.tcl check|nominal|pair|shift|short|table|cell|cell2|bias|GROUP \[key value ...\]"
             exit 2
         }
     }
