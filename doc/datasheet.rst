@@ -14,10 +14,12 @@ through the PLL's loop-filter RC, which is returned to VDD. A 5-bit code
 switches binary-weighted slices of the load in the ring and in the replica
 alike, and the trim search sets that code per die at VTUNE = 1.0 V.
 
-This is the first cut on transistors. The measured figures are in the
-results table of the README, which names the sign-off run that made them.
-Every figure there comes from schematics with junction areas and estimated
-wire capacitance. Nothing is drawn or extracted yet.
+This is the third attempt at the frequency spread, on transistors. The
+measured figures are in the results table of the README, which names the
+sign-off run that made them. Every figure there comes from schematics with
+junction areas and estimated wire capacitance. The delay cell and the bias
+generator are drawn, DRC and LVS clean, but the core is not assembled and
+nothing is simulated from extraction yet.
 
 2. Ports
 ========
@@ -43,56 +45,51 @@ The trim logic's ports are listed in the trim logic description
 3.1 Delay cell
 --------------
 
-Each cell (``aveloq_cell``) has an NMOS input pair (W = 4 um, L = 0.15 um)
-on an NMOS tail (W = 8 um, L = 0.5 um) driven by VBN. Each side carries a
-diode PMOS and a tuning PMOS whose gate is VBP, both 4.86 um wide, and five
-trim slices. A cross-coupled PMOS pair (W = 14 um) gives the negative
-resistance that a two-cell ring needs. The pair sits in its own n-well at
-VNW, about 0.55 V below VDD at the typical corner, because at the crossing
-point of the two outputs its VSG is only 0.6 to 0.75 V. The output nodes are
-loaded by gate capacitance only.
+Each cell (``aveloq_cell``) has an NMOS input pair (four 4.5/0.72 fingers a
+side) on an NMOS tail (four 10/1 fingers) driven by VBN. Each side carries a
+diode PMOS (four 0.65/0.15 fingers) and a cross-coupled PMOS (four 5.67/0.15
+fingers), both on gates shifted below the output by a 100 kohm res_high_po
+and a loop-set current (``aveloq_shift``), a base tuning load (four
+1.43/0.15 fingers) on VBP, and five binary weights of the unit slice. A
+100 fF MIM capacitor couples the output swing into each shifted gate. Every
+well is at VDD.
 
-3.2 Trim slices
----------------
+3.2 Trim
+--------
 
-A slice unit (``aveloq_slice``) is one diode PMOS and one tuning PMOS, each
-0.42 um by 0.15 um. Bit 2 is one unit, and bits 3 and 4 are two and four
-units in parallel. Bits 1 and 0 use only the tuning devices of two units and
-one unit, whose current at the typical corner is 0.48 and 0.24 of a whole
-unit, and their diodes are held off. A bit is switched at its gates: when it
-is off, its diode gates and tuning gates are pulled to VDD, so no switch
-carries load current. The base load is 11.6 units.
+The code scales the load current through the reference mirror on the bias
+side and adds load slices in the ring and its replicas. The unit slice
+(``aveloq_slice``) is two 0.42/0.84 PMOS on one gate line, which is VBP when
+the bit is set and VDD when not, so no switch carries load current. Units,
+weights and the mismatch of the 15-to-16 step are in the note Aveloq
+frequency trim (sections 2 and 3).
 
 3.3 Bias generator
 ------------------
 
-``aveloq_bias`` holds two loops. A replica half-cell, with its own slices
-switched like the ring's, feeds a five-transistor amplifier with a PMOS pair,
-which drives VBN until the replica's low level RN equals VCTRL. A second
-amplifier holds VTUNE across an 83 kohm res_high_po, so 12 uA at
-VTUNE = 1.0 V, and that current is mirrored into the diode that makes VBP.
-The amplifier tails are mirrored from VBN and from the VTUNE/R reference. A
-PMOS diode biased from the reference makes VNW.
+``aveloq_bias`` holds four loops, each with a five-transistor amplifier on
+low-threshold PMOS inputs. The reference loop holds VCTRL on a divider node
+and sets I1 = (VTUNE - V_OFF) / R1 in a 21.6 kohm res_high_po, with V_OFF,
+about 0.35 V, a fixed share of an NMOS gate voltage, so it does not follow
+VDD. Arrays of 36 + code units copy I1 into a load replica and, at 0.55 of
+that, into a diode replica. The VBP loop holds the load replica at VCTRL,
+the shift loop the diode replica (through ISN, the current that sets the
+gate shift), and the VBN loop the low level of a replica half-cell. A
+start-up senses the reference gate VGR, charges it and turns on every
+amplifier tail until the reference carries current, and holds the ring at a
+known state until then. EN low stops every current.
 
-The start-up circuit is one PMOS and one NMOS. The PMOS senses between the
-reference node NA and VBN, and conducts only while a loop is dead (NA near
-VDD or VBN near ground). The NMOS then pulls the amplifiers' bias node down,
-so both amplifiers run at full current until both loops hold. The same
-detector node holds the ring's release device, so the ring starts from one
-known state once the bias is up. EN low grounds VBN and VG, lifts the
-amplifier bias and VBP to VDD, and silences the detector.
-
-Each loop leaves the block at its amplifier (VBN, VG) and returns at the
-devices that it drives (VBNR, VGR). The core joins each pair, and the loop
-testbench opens them.
+Each loop leaves the block at its replica node and returns at the
+amplifier input (NB/NBS, DR/DRS, LR/LRS, RN/RNS). The core joins each pair,
+and the loop testbench opens them.
 
 3.4 Output buffers
 ------------------
 
 ``aveloq_buffer`` converts a cell's differential output to CMOS through an
 NMOS pair, a half-tail conversion and an inverter chain with a weak latch,
-and drives 100 fF. EN low holds the output low. Its design and block-level
-results are in ``doc/buffer.txt``.
+and drives 100 fF and the divider's clock buffer. EN low holds the output
+low. Its design and block-level results are in ``doc/buffer.txt``.
 
 4. Trim search
 ==============
@@ -109,33 +106,32 @@ belongs to CODE. A count below 64 raises ERROR. One search takes 13 us, or
 5. Verification
 ===============
 
-Each locked row has one testbench. The benches feed REF and EN through
-50 ohm with 100 ps edges, VCTRL through a res_high_po and MIM loop filter
-returned to VDD, and load I and Q with 100 fF and the divider's clock buffer
-(a kit clkbuf_1 on I and an equal dummy on Q). The testbenches are listed
-below.
+Each locked row has one testbench. The benches feed REF and EN through kit
+buffers or 50 ohm with 100 ps edges, VCTRL through a res_high_po and MIM
+loop filter returned to VDD, and load I and Q with 100 fF and the divider's
+clock buffer (a kit clkbuf_1 on I and an equal dummy on Q). The testbenches
+are listed below.
 
 =========  ===========================================================
 Bench      Run
 =========  ===========================================================
 trim       Search on transistors with the RTL in d_cosim behind kit
-           cells, the frequency of the chosen code from the waveform,
-           then that code at VTUNE 0.8, 1.0 and 1.2 V in 0.4 us runs
-macro      Start-up from EN, duty of I and Q and the I/Q phase error at
-           code 16, 0.7 us
-pushing    VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and code 16
-span       Code 0, then code 31, at VTUNE 1.0 V
-loop       AC return ratio of the VBN and VBP loops, opened at the
-           bias generator's ports
+           cells, the frequency of the chosen code over its last count
+           window, then that code at VTUNE 1.1, 1.2, 0.9 and 0.8 V
+macro      From the operating point: I/Q phase error, duty and frequency
+           over 150 to 250 ns with a settle check; then start-up from EN
+           over 1.2 us
+pushing    VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and the
+           corner's code, from the operating point
+loop       AC return ratio of every bias loop, opened at the bias
+           generator's ports, at VTUNE 0.8 and 1.2 V and codes 0 and 31
 bias       Supply, EN and VTUNE ramped from zero in 100 ns, settling of
-           RN - VCTRL to 20 mV
+           every replica node to VCTRL
 =========  ===========================================================
 
 Frequency, duty, phase, start-up and settling are measured by the Tcl
 library ``scripts/measure.tcl``, described in ``doc/measurement.txt``, whose
-tests run with ``make test``. The bias bench reports the whole record after
-the ramp when the loop never settles. That figure is a lower bound, and it
-fails the limit.
+tests run with ``make test``.
 
 6. Curves
 =========
@@ -155,13 +151,9 @@ results table. Both come from schematics.
 7. Known limitations
 ====================
 
-The frequency at a fixed code spreads far beyond the 1.6:1 that five bits
-can trim, so the search cannot reach 403.5 MHz at the slow and fast corners.
-The tuning curve is steep and, at the typical corner, not monotonic: the
-trimmed code runs faster at VTUNE = 0.8 V than at 1.0 V. At the slow corner
-the ring gives no oscillation within 0.8 us of enable at VTUNE = 0.8 V. These follow from the diode-dominated load
-and the forward-biased cross-coupled pair that the two-cell ring needs to
-regenerate (section 3 of the design review). The same latch makes the I/Q
-phase sensitive to mismatch, so the 20-sample spread of the phase error is
-far beyond 5 degrees. The figures and the open rows are in the README and in
-``signoff/pending``.
+The ring swings over only about half of the range that its replicas set,
+so mismatch in the cells and the replicas spreads the frequency, the I/Q
+phase and the duty cycle far beyond their budgets, and at the slow corner
+and 1.62 V the output buffer may not resolve the smaller swing. The
+figures are in the failure note on the ring's partial swing, and the open
+rows in ``signoff/pending``.

@@ -39,8 +39,8 @@ draw::strip slice_lower_p p 420 840 VDD $diffusions $gates
 draw::mirror slice_lower_n slice_lower_p
 
 # ------------------------------------------------------------------ shift
-draw::strip shift_source p 6000 500 VDD {GP VDD GN} {ISP ISP} none
-draw::strip shift_sink n 4000 1000 VSS {GP VSS GN} {ISNF ISNF} none
+draw::strip shift_source p 12000 1000 VDD {GP VDD GN} {ISP ISP} none
+draw::strip shift_sink n 8000 2000 VSS {GP VSS GN} {ISNF ISNF} none
 draw::resistor shift 350 100000 {{OUTP GP} {OUTN GN}}
 
 # ------------------------------------------------------------------ input pair and tail
@@ -50,7 +50,10 @@ draw::strip pair n 4500 720 VSS \
     {INP  INP  INN  INN  INN  INN  INP  INP}
 draw::strip tail n 10000 1000 VSS {VSS TAIL VSS TAIL VSS} {VBNF VBNF VBNF VBNF}
 
-# substrate taps beside the tail, whose middle lies too far from the ring for latch-up
+# well taps beside the tuning loads, the middle of the load region, and
+# substrate taps beside the tail, both too far from the rings for latch-up
+draw::tap tuning_tap_a ntap 1430 VDD
+draw::tap tuning_tap_b ntap 1430 VDD
 draw::tap tail_tap_a ptap 10000 VSS
 draw::tap tail_tap_b ptap 10000 VSS
 
@@ -61,7 +64,7 @@ draw::resistor filter_isn 350 50000 {{ISN ISNF}}
 # ------------------------------------------------------------------ floorplan
 draw::row cross   0    cross
 draw::row diode   0    diode
-draw::row tuning  0    tuning
+draw::row tuning  1000 tuning_tap_a tuning tuning_tap_b
 draw::row upper   1000 slice_upper_p slice_upper_n
 draw::row lower   1000 slice_lower_p slice_lower_n
 draw::row source  0    shift_source

@@ -22,7 +22,7 @@ def figures(log):
 
 
 # ------------------------------------------------------------------ start-up
-wave = (spec / "macro" / "tt" / "macro.txt").read_text().split("\n")
+wave = (spec / "macro" / "tt" / "startup.txt").read_text().split("\n")
 names = wave[0].split()
 rows = [list(map(float, line.split())) for line in wave[1:] if line.strip()]
 time = [row[0] * 1e9 for row in rows]
@@ -30,7 +30,7 @@ enable = next(t for t, row in zip(time, rows) if row[names.index("v(en)")] > 0.9
 fig, ax = plt.subplots(figsize=(6, 2.6), dpi=100)
 for name, style in (("v(i)", "-"), ("v(q)", "--")):
     ax.plot([t - enable for t in time], [row[names.index(name)] for row in rows], style, linewidth=1, label=name[2])
-ax.set_xlim(-5, 40)
+ax.set_xlim(-20, 800)
 ax.set_xlabel("time from EN (ns)")
 ax.set_ylabel("V")
 ax.set_title("I and Q after enable, tt, code 16, VTUNE 1.0 V (schematic)")
@@ -45,7 +45,7 @@ for corner in ("tt", "ss", "ff"):
     if not log.exists():
         continue
     found = figures(log)
-    points = [(v, found.get(f"f_{str(v).replace('.', 'p')}_mhz")) for v in (0.8, 1.0, 1.2)]
+    points = [(v, found.get(f"f_{str(v).replace('.', 'p')}_mhz")) for v in (0.8, 0.9, 1.0, 1.1, 1.2)]
     points = [(v, f) for v, f in points if f is not None]
     if points:
         ax.plot(*zip(*points), "o-", label=f"{corner}, code {int(found.get('trim_code', -1))}")

@@ -54,18 +54,40 @@ The figures below come from `signoff run signoff/aveloq.toml` on commit 6347ca0,
 
 ## Running it
 
-The project needs the `signoff` command on PATH, ngspice 45 with XSPICE
-d_cosim and its Icarus shim, Icarus Verilog, tclsh 8.6 and the SKY130 PDK
-under `$PDK_ROOT`. `signoff` is the project's sign-off: only its last line
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
-failed stands in `signoff/pending`.
+The project needs these tools on PATH: `signoff` (the project's sign-off
+command), ngspice 45 with XSPICE d_cosim and its Icarus shim, Icarus
+Verilog, GNU make, tclsh 8.6 with tcllib, Magic, Netgen and KLayout, and
+the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs what Debian packages
+can give and runs the whole check. `signoff` is the project's sign-off:
+only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`.
 
 ```
+.ci/run            # set-up, make test, then signoff run on every configuration
+make test          # measurement library, netlist check and trim-logic tests
 make signoff       # build the trim logic, run every bench at every corner, judge
-make test          # measurement library and trim-logic tests
 ```
 
 While designing, one bench runs at one corner, for example
 `make trim CORNER=ff`, `make bench CORNER=ss VDD=1.62 TEMP=0` or
-`make pushing`. The datasheet is `doc/datasheet.rst`, and the review of the
-plan is `doc/design_review.rst`.
+`make pushing CORNER=ss TEMP=85` (the pushing bench sets VDD itself and
+refuses a VDD). `make loop` and `make bias` run the stability and start-up
+benches. `make layout`, `make lvs` and `make pex` draw, check and extract
+the delay cell and the bias generator into `build/layout`, and
+`make layout-plot` redraws the layout pictures in `doc/`.
+
+A bench run prints every figure and a line for each row it bears on, and
+leaves each run's deck, log and waveform under
+`build/signoff/aveloq.sim.BENCH/spec/BENCH/CONDITION/`. `make signoff`
+writes `build/signoff/aveloq/report.json` and the results table's source
+`spec/values.csv`. `signoff sim` exits with 1 when any run gives no value
+or any row is missed, and `signoff run` exits with 1 on `SIGNOFF FAIL` and
+with 0 on `SIGNOFF OPEN` or `SIGNOFF PASS`, so make stops on a failure.
+
+The CPU time of each bench is given below for one run at one corner, as
+measured in the sign-off run that the results table names.
+
+RUN_TIMES
+
+The datasheet is `doc/datasheet.rst`, and the review of the plan and of
+the first cut is `doc/design_review.rst`.
