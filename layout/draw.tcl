@@ -823,3 +823,93 @@ proc draw::terminals_of {rowname placed kind} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------ hierarchy
+
+# instance CELL X Y ?ORIENTATION?: CELL, already loaded, with its origin at
+# (X, Y) in the edit cell; ORIENTATION as Magic's getcell takes it (v mirrors
+# about the x axis)
+proc draw::instance {cell x y {orientation {}}} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [expr {$x / 5}] [expr {$y / 5}] {*}$orientation
+    select clear
+}
+
+# risers FILE: {net {x y0 y1}} for every labelled metal3 riser of a drawn
+# cell, read from its .mag, in nm
+proc draw::risers {file} {
+    set handle [open $file]
+    set lines [split [read $handle] \n]
+    close $handle
+    set shapes {}
+    set labels {}
+    set layer {}
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1] &&
+            $layer in {metal3 via2 via3}} {
+            lappend shapes [list [expr {$x0 * 5}] [expr {$y0 * 5}] [expr {$x1 * 5}] [expr {$y1 * 5}]]
+        }
+        if {[regexp {^rlabel metal3 (-?\d+) -?\d+ (-?\d+) -?\d+ \d+ (\S+)} $line -> x0 x1 net]} {
+            lappend labels $net [expr {($x0 + $x1) * 5 / 2}]
+        }
+    }
+    set result [dict create]
+    foreach {net x} $labels {
+        set low {}
+        set high {}
+        foreach shape $shapes {
+            lassign $shape x0 y0 x1 y1
+            if {$x0 >= $x - 200 && $x1 <= $x + 200} {
+                set low [expr {$low eq {} ? $y0 : min($low, $y0)}]
+                set high [expr {$high eq {} ? $y1 : max($high, $y1)}]
+            }
+        }
+        dict set result $net [list $x $low $high]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------ routing
+
+# wire LAYER WIDTH X0 Y0 X1 Y1 ...: a path of horizontal and vertical
+# segments, each drawn past its corners by half the width
+proc draw::wire {layer width args} {
+    set half [expr {$width / 2}]
+    foreach {x0 y0} [lrange $args 0 end-2] {x1 y1} [lrange $args 2 end] {
+        if {$x0 != $x1 && $y0 != $y1} {
+            error "wire on $layer: ($x0, $y0) to ($x1, $y1) is not straight"
+        }
+        rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
+            [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
+    }
+}
+
+proc draw::via3 {x y} {
+    rect via3 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
+}
+
+# pin NET LAYER X Y INDEX: a label on LAYER at (X, Y), a port when INDEX > 0
+proc draw::pin {net layer x y index} {
+    box values [expr {($x - 100) / 5}] [expr {($y - 100) / 5}] [expr {($x + 100) / 5}] [expr {($y + 100) / 5}]
+    label $net c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+# Via landings with the wider enclosure in one direction that via1 and via2
+# need: metal1 and metal3 run long in y, metal2 long in x.
+proc draw::landing1 {x y} {
+    rect metal1 [expr {$x - 130}] [expr {$y - 200}] [expr {$x + 130}] [expr {$y + 200}]
+    rect metal2 [expr {$x - 230}] [expr {$y - 150}] [expr {$x + 230}] [expr {$y + 150}]
+    via1 $x $y
+}
+
+proc draw::landing2 {x y} {
+    rect metal2 [expr {$x - 250}] [expr {$y - 150}] [expr {$x + 250}] [expr {$y + 150}]
+    rect metal3 [expr {$x - 200}] [expr {$y - 250}] [expr {$x + 200}] [expr {$y + 250}]
+    via2 $x $y
+}

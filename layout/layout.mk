@@ -2,7 +2,7 @@
 # layout.mk   Drawing, DRC, LVS and extraction of the drawn cells
 # ==============================================================================
 
-LAYOUT_CELLS := aveloq_cell aveloq_bias
+LAYOUT_CELLS := aveloq_cell aveloq_bias aveloq_ring
 LAYOUT_DIR   := build/layout
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
@@ -18,6 +18,9 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/$< > $*.draw.log 2>&1
 	test -s $@
+
+# A cell built from drawn cells reads their .mag from the output folder.
+$(LAYOUT_DIR)/aveloq_ring.gds: $(LAYOUT_DIR)/aveloq_cell.gds
 
 # ------------------------------------------------------------------ DRC
 # Magic's full rules on the GDS as written, then the kit's deck on one thread.
