@@ -913,3 +913,30 @@ proc draw::landing2 {x y} {
     rect metal3 [expr {$x - 200}] [expr {$y - 250}] [expr {$x + 200}] [expr {$y + 250}]
     via2 $x $y
 }
+
+# labels FILE: {net layer x y} for every label of a drawn cell, read from its
+# .mag, in nm
+proc draw::labels {file} {
+    set handle [open $file]
+    set result {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x0 y0 x1 y1 net]} {
+            lappend result [list $net $layer [expr {($x0 + $x1) * 5 / 2}] [expr {($y0 + $y1) * 5 / 2}]]
+        }
+    }
+    close $handle
+    return $result
+}
+
+# bounds CELL: the extent {x0 y0 x1 y1} in nm of a loaded cell, which becomes
+# the edit cell
+proc draw::bounds {cell} {
+    load $cell
+    select top cell
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {$value * 5}]
+    }
+    select clear
+    return $result
+}

@@ -2,7 +2,7 @@
 # layout.mk   Drawing, DRC, LVS and extraction of the drawn cells
 # ==============================================================================
 
-LAYOUT_CELLS := aveloq_cell aveloq_bias aveloq_ring
+LAYOUT_CELLS := aveloq_cell aveloq_bias aveloq_ring aveloq_core
 LAYOUT_DIR   := build/layout
 MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
@@ -21,6 +21,7 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 
 # A cell built from drawn cells reads their .mag from the output folder.
 $(LAYOUT_DIR)/aveloq_ring.gds: $(LAYOUT_DIR)/aveloq_cell.gds
+$(LAYOUT_DIR)/aveloq_core.gds: $(LAYOUT_DIR)/aveloq_ring.gds $(LAYOUT_DIR)/aveloq_bias.gds
 
 # ------------------------------------------------------------------ DRC
 # Magic's full rules on the GDS as written, then the kit's deck on one thread.
