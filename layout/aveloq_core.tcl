@@ -67,6 +67,7 @@ proc port_index {net} {
 set bias_x       30000
 set drivers_left 58000
 set rel_x        56000
+set beside       {VBN {-56000 2400} ISN {-56800 -2400}}
 set margin       2000
 set pitch        800
 
@@ -125,10 +126,22 @@ foreach net $levels {
         lassign [dict get $driver_risers $net] x y0 y1
         dict lappend ends $net [list [expr {$drivers_x + $x}] [expr {$drivers_y + $y1 - 100}]]
     }
-    if {[dict exists $cell_risers $net]} {
+    if {[dict exists $cell_risers $net] && ![dict exists $beside $net]} {
         lassign [dict get $cell_risers $net] x y0 y1
         dict lappend ends $net [list $x [expr {$cell_y + $y1 - 100}]]
     }
+}
+
+# VBN and ISN flank OUTP in a cell, so their risers are not taken up past it,
+# which would load I alone. They leave the ring's gap on metal2 instead and
+# climb beside the ring.
+dict for {net place} $beside {
+    lassign $place x_side y
+    set x [lindex [dict get $cell_risers $net] 0]
+    draw::landing2 $x $y
+    draw::wire metal2 300 $x $y $x_side $y
+    draw::landing2 $x_side $y
+    dict lappend ends $net [list $x_side $y]
 }
 
 # REL leaves the ring's gap on metal2 and climbs beside the ring.

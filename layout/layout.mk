@@ -79,3 +79,5 @@ pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 layout-plot: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_cell.gds doc/layout.png 800 650
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_bias.gds doc/layout_bias.png 800 650
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_ring.gds doc/layout_ring.png 600 1000
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/aveloq_core.gds doc/layout_core.png 700 1100
