@@ -887,10 +887,6 @@ proc draw::wire {layer width args} {
     }
 }
 
-proc draw::via3 {x y} {
-    rect via3 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
-}
-
 # pin NET LAYER X Y INDEX: a label on LAYER at (X, Y), a port when INDEX > 0
 proc draw::pin {net layer x y index} {
     box values [expr {($x - 100) / 5}] [expr {($y - 100) / 5}] [expr {($x + 100) / 5}] [expr {($y + 100) / 5}]
