@@ -17,9 +17,9 @@ alike, and the trim search sets that code per die at VTUNE = 1.0 V.
 This is the third attempt at the frequency spread, on transistors. The
 measured figures are in the results table of the README, which names the
 sign-off run that made them. Every figure there comes from schematics with
-junction areas and estimated wire capacitance. The delay cell and the bias
-generator are drawn, DRC and LVS clean, but the core is not assembled and
-nothing is simulated from extraction yet.
+junction areas and estimated wire capacitance. The core (bias generator,
+ring and drivers) is drawn, DRC and LVS clean and extracted, but no bench
+runs on the extracted netlist yet.
 
 2. Ports
 ========
