@@ -45,14 +45,15 @@ proc fixture {enable} {
 # ------------------------------------------------------------------ steady
 # From the operating point with EN high and one ring output pair set apart,
 # the ring oscillates at once on settled bias and holds its frequency within
-# 0.01 % after 100 ns at tt. The figures come from 150 to 250 ns, and the two
-# halves of that window must agree, or the run has not settled.
+# 0.01 % after 100 ns at tt, but code 0 at ss still drifts by 0.024 % between
+# 150 and 250 ns. The figures come from 200 to 300 ns, and the two halves of
+# that window must agree, or the run has not settled.
 if {$steady} {
     simulate steady [join [list \
         "Aveloq macro from the operating point: I/Q phase, duty and frequency" \
         [fixture "ven     ensrc  0 {vdd}"] \
         ".ic v(xdut.ri)={vdd} v(xdut.rib)={vdd-1.0}" \
-        ".tran 50p 250n 0 50p" \
+        ".tran 50p 300n 0 50p" \
         ".control" \
         "save v(i) v(q) i(vdd)" \
         "run" \
@@ -64,9 +65,9 @@ if {$steady} {
 
     set wave [run_wave steady.txt]
     set mid  [expr {$vdd / 2}]
-    set from 150e-9
-    set half 200e-9
-    set to   250e-9
+    set from 200e-9
+    set half 250e-9
+    set to   300e-9
     set frequencies {}
     set phases {}
     foreach {start end} [list $from $half $half $to] {
