@@ -112,8 +112,8 @@ draw::strip enable_p p 1000 150 VDD {ISP VDD VBP} {EN EN} none
 # ------------------------------------------------------------------ replica loads
 # All VBP-gated loads, the VBP diode among them, share one diffusion. The
 # shift sources of the replicas stand beside the loads.
-draw::strip shift_source_a p 12000 1000 VDD {GLR VDD GDR} {ISP ISP} none
-draw::strip shift_source_b p 12000 1000 VDD {GRN VDD GRH} {ISP ISP} none
+draw::strip shift_source_a p 6000 500 VDD {GLR VDD GDR} {ISP ISP} none
+draw::strip shift_source_b p 6000 500 VDD {GRN VDD GRH} {ISP ISP} none
 draw::strip replica_diodes p 650 150 VDD {LR VDD DR} {GLR GDR} none
 draw::strip replica_cell_diodes p 650 150 VDD {RN VDD RN} {GRN GRN} none
 draw::strip replica_tuning p 1430 150 VDD {LR VDD RN VDD VBP VDD} {VBP VBP VBP VBP VBP} none
@@ -134,8 +134,8 @@ draw::strip replica_slices p 420 840 VDD $diffusions $gates none
 # ------------------------------------------------------------------ NMOS
 draw::strip replica_input n 4500 720 VSS {RT RN RT} {VDD VDD} none
 draw::strip replica_tail n 10000 1000 VSS {VSS RT VSS} {VBN VBN} none
-draw::strip shift_sink_a n 8000 2000 VSS {GLR VSS GDR} {ISN ISN} none
-draw::strip shift_sink_b n 8000 2000 VSS {GRN VSS GRH} {ISN ISN} none
+draw::strip shift_sink_a n 4000 1000 VSS {GLR VSS GDR} {ISN ISN} none
+draw::strip shift_sink_b n 4000 1000 VSS {GRN VSS GRH} {ISN ISN} none
 draw::strip follower n 40000 1000 VSS {VDD NF} {NA} none
 draw::strip follower_sink n 3420 2000 VSS {NF VSS} {VGR} none
 draw::strip amp_bias n 6840 2000 VSS {VSS ISP} {VGR} none

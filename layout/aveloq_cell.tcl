@@ -39,8 +39,8 @@ draw::strip slice_lower_p p 420 840 VDD $diffusions $gates
 draw::mirror slice_lower_n slice_lower_p
 
 # ------------------------------------------------------------------ shift
-draw::strip shift_source p 12000 1000 VDD {GP VDD GN} {ISP ISP} none
-draw::strip shift_sink n 8000 2000 VSS {GP VSS GN} {ISNF ISNF} none
+draw::strip shift_source p 6000 500 VDD {GP VDD GN} {ISP ISP} none
+draw::strip shift_sink n 4000 1000 VSS {GP VSS GN} {ISNF ISNF} none
 draw::resistor shift 350 100000 {{OUTP GP} {OUTN GN}}
 
 # ------------------------------------------------------------------ input pair and tail

@@ -15,16 +15,14 @@ xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * 100 fF, about twice the gate load on GATE
 xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* 16 um2, because a sink offset moves GATE by eight times itself and the
-* two cells' shifts set the I/Q phase; four times the area of 4/1
-xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long, so the shift current copies ISN closely; saturated above 0.15 V
+xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* about 3 uA from the bias mirror's diode, so the shift can run 0.3 V above
-* OUT where the diode alone is too strong (ff, 85 C, 1.2 V); 12 um2 for the
-* same reason as the sink, four times the area of 6/0.5
-xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 3 uA, three eighths of the bias mirror's diode, so the shift can run
+* 0.3 V above OUT where the diode alone is too strong (ff, 85 C, 1.2 V)
+xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends aveloq_shift
 
@@ -33,8 +31,8 @@ xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=1
 * at the ring frequency; without it the shift loop has no pole at 15 MHz.
 .subckt aveloq_shift_dc VDD VSS OUT GATE ISN ISP
 xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xsink   GATE  ISN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=8 l=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=12 l=1
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsink   GATE  ISN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsource GATE  ISP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=6 l=0.5
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends aveloq_shift_dc

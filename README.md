@@ -84,10 +84,5 @@ writes `build/signoff/aveloq/report.json` and the results table's source
 or any row is missed, and `signoff run` exits with 1 on `SIGNOFF FAIL` and
 with 0 on `SIGNOFF OPEN` or `SIGNOFF PASS`, so make stops on a failure.
 
-The CPU time of each bench is given below for one run at one corner, as
-measured in the sign-off run that the results table names.
-
-RUN_TIMES
-
 The datasheet is `doc/datasheet.rst`, and the review of the plan and of
 the first cut is `doc/design_review.rst`.
