@@ -23,13 +23,23 @@ times itself: of the 12.8 degrees that the cell's sensitivity table
 projects, they give 8.0 and 8.6. The first buffer's latch added the largest
 share of the testbench's spread.
 
-**Fix, first step.** The buffer was redesigned for the smaller swing (its
-note gives the mismatch runs), and the shift sink and source were given four
-times their area (8/2 and 12/1, in the replicas too), which the table
-projects to cut the cells' share from 12.8 to about 7.9 degrees. A study
-copy with sixteen times the shift area and four times the area of the diodes
-and tuning loads reached 4.7 degrees over 10 seeds, still above the
-1.0 degree budget of the two cells, and ran at 656 to 699 MHz. The figures
-of the sign-off run that the README names are the result of this step. The
-next step must lower the shift voltage or the cells' sensitivity to it, and
-enlarge the diodes and tuning loads with their replicas.
+**Attempts.** The buffer was redesigned for the smaller swing (its note gives
+its mismatch runs: 10.7 degrees over 20 seeds at tt for the two buffers,
+every seed toggling). The shift sink and source were then given four times
+their area (8/2 and 12/1, in the replicas too), which the table projects to
+cut the cells' share from 12.8 to about 7.9 degrees. On transistors
+(``signoff sim signoff/aveloq.toml trim``, ``macro --samples 0``,
+``pushing loop bias`` at ss, tt and ff, commit 4e90cff) the trim still met
+its rows (code 14 at -0.30 % at tt, 16 at +0.49 % at ss, 18 at +0.12 % at
+ff), but after the supply step of the pushing bench the frequency still
+drifted by 0.025 % at 470 ns at every corner, and at ff, code 0 and
+VTUNE 1.2 V the loop bench found no unity crossing of the shift loop. Both
+rows had been met, so the change was withdrawn. A study copy with sixteen
+times the shift area and four times the area of the diodes and tuning loads
+reached 4.7 degrees over 10 seeds for the cells, still above the 1.0 degree
+budget, and ran at 656 to 699 MHz.
+
+**Next.** The shift voltage itself, or the cells' sensitivity to it, must
+come down, so that larger shift devices are not needed, and the diodes and
+tuning loads must be enlarged together with their replicas, with the shift
+loop's compensation rechecked at every corner.
