@@ -228,8 +228,9 @@ listed below with the test, bench change or row that now covers it.
        the netlists
      - Wire capacitors on every top-level net, a reason beside each bias
        device
-     - Wire estimates and bias reasons built. The buffer mirrors and the
-       documents are redone with the buffer (section 4)
+     - Wire estimates, bias reasons and documents built. The buffer's
+       mirrors stay at 0.15 um, because longer ones slowed its load nodes
+       and raised its mismatch sensitivity (buffer note)
    * - 13
      - RST_N unsynchronised, logic inputs without a kit input cell
      - Reset synchroniser in the RTL, clkbuf_1 input cells in the trim
