@@ -37,6 +37,13 @@ pushing: rtl
 loop bias: rtl
 	$(SIM) $@ --corner $(CORNER) $(AT)
 
+# Run outside CI: about 45 CPU-min on two cores.
+CROSSINGS_OUT ?= build/crossings
+
+.PHONY: crossings
+crossings: rtl
+	bash scripts/crossings.sh doc/records/crossings.txt $(CROSSINGS_OUT)
+
 # ------------------------------------------------------------------ tests
 test: rtl
 	tclsh tests/all.tcl
