@@ -116,12 +116,17 @@ temporary=$record.partial
             fi
             status=$(cat "$folder.status")
             # time puts a line of its own ahead of the figures when the command fails
-            read -r user system < <(tail -n 1 "$folder.time")
-            seconds=$(awk -v user="$user" -v system="$system" 'BEGIN {printf "%.0f", user + system}')
-            total=$((total + seconds))
+            read -r user kernel < <(tail -n 1 "$folder.time")
+            seconds=$(awk -v user="$user" -v kernel="$kernel" 'BEGIN {printf "%.0f", user + kernel}')
             echo
             echo "\$ $(cat "$folder.command")"
-            echo "exit $status, CPU $seconds s"
+            if [[ $seconds =~ ^[0-9]+$ ]]; then
+                total=$((total + seconds))
+                echo "exit $status, CPU $seconds s"
+            else
+                echo "exit $status, CPU time unreadable in $folder.time"
+                failed=1
+            fi
             cat "$folder.log"
             if [[ $status != 0 ]]; then
                 failed=1
