@@ -37,7 +37,7 @@ pushing: rtl
 loop bias: rtl
 	$(SIM) $@ --corner $(CORNER) $(AT)
 
-# Run outside CI: about 45 CPU-min on two cores.
+# Run outside CI: about 38 CPU-min, 21 min on two cores
 CROSSINGS_OUT ?= build/crossings
 
 .PHONY: crossings

@@ -49,7 +49,6 @@ run_bench() {
 
     local folder=$out/$name/$bench
     mkdir -p "$out/$name"
-    rm -f "$folder".command "$folder".time "$folder".log "$folder".status
     echo "signoff sim $config $bench --corner $corner ${options[*]} -j 1" > "$folder.command"
     /usr/bin/time -f "%U %S" -o "$folder.time" \
         signoff sim "$config" "$bench" --corner "$corner" "${options[@]}" -j 1 \
@@ -72,7 +71,14 @@ run_lane() {
 
 # ------------------------------------------------------------------ runs
 
+# Clear every result first, so a run that never starts cannot leave an old one
 mkdir -p "$out" "$(dirname "$record")"
+for entry in "${!crossings[@]}"; do
+    read -r name corner extra <<< "${crossings[$entry]}"
+    for bench in "${benches[@]}"; do
+        rm -f "$out/$name/$bench".command "$out/$name/$bench".time "$out/$name/$bench".log "$out/$name/$bench".status
+    done
+done
 commit=$(git rev-parse HEAD)
 state=$(git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" || echo "clean")
 
