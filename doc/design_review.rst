@@ -269,8 +269,12 @@ The third attempt at the frequency spread takes the load current from a
 res_high_po reference, shifts the diode and cross-coupled gates instead of
 the well, and trims through the reference mirror as well as the slices. At
 a fixed code the nominal frequency now stays within about 2 % over ss, tt
-and ff with their resistor corners, so the corner spread of findings 1, 10
-and 11 is closed on the nominal circuit. What remains is the ring's
+and ff with their resistor corners, so the corner spread of findings 1 and
+11 is closed on the nominal circuit. Finding 10 is not: at the crossings of
+transistors against passives (doc/records/crossings.txt, run on the larger
+shift devices) the frequency at code 16 runs from 316 MHz (ff, R and C high)
+to 483 MHz (ss, R and C low), a 1.53:1 spread against a trim range of about
+1.4:1. What remains is the ring's
 behaviour under mismatch and at the slow corner: the two-cell ring swings
 over only about half of the range that its replicas set, so offsets in the
 cells and replicas spread the frequency, I/Q phase and duty cycle far
