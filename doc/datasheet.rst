@@ -137,7 +137,7 @@ tests run with ``make test``.
 =========
 
 The two plots below are generated files. ``scripts/plot_curves.py`` made
-them from the sign-off run of commit 6347ca0, whose figures are the README's
+them from the sign-off run of commit b744ecc, whose figures are the README's
 results table. Both come from schematics.
 
 .. figure:: start_up_tt.png
@@ -154,6 +154,7 @@ results table. Both come from schematics.
 The ring swings over only about half of the range that its replicas set,
 so mismatch in the cells and the replicas spreads the frequency, the I/Q
 phase and the duty cycle far beyond their budgets, and at the slow corner
-and 1.62 V the output buffer may not resolve the smaller swing. The
+and 1.62 V the tuning curve flattens above VTUNE = 1.1 V, where VCTRL leaves
+the cell's input pair and tail little headroom. The
 figures are in the failure note on the ring's partial swing, and the open
 rows in ``signoff/pending``.

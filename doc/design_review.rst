@@ -188,7 +188,8 @@ listed below with the test, bench change or row that now covers it.
      - Row startup_tuning: full swing on both outputs at VTUNE 0.8 and
        1.2 V and codes 0 and 31 at every corner, and a small-swing mode
        fails it
-     - Built. It fails at ss, VTUNE 0.8 V (section 4)
+     - Built, and met at every corner (911 ns at worst, ss, VTUNE 0.8 V,
+       in the README's sign-off run)
    * - 5
      - Code 31 measured before it had settled
      - The macro bench runs from the operating point and gives no figure
@@ -260,7 +261,9 @@ listed below with the test, bench change or row that now covers it.
      - Duty cycle left 46 to 54 % in 8 of 40 outputs at tt and 20 of 40
        at ss over mismatch
      - The macro bench prints the duty cycle of every mismatch sample
-     - Open. The ring's mismatch dominates (section 4)
+     - Open. In the README's sign-off run 27 of 40 outputs at tt and 23 of
+       28 at ss left 46 to 54 %, because the ring's mismatch dominates
+       (section 4)
 
 4. Open design issue
 ====================
@@ -278,7 +281,8 @@ to 483 MHz (ss, R and C low), a 1.53:1 spread against a trim range of about
 behaviour under mismatch and at the slow corner: the two-cell ring swings
 over only about half of the range that its replicas set, so offsets in the
 cells and replicas spread the frequency, I/Q phase and duty cycle far
-beyond their budgets, and at ss and 1.62 V the output buffer's latch no
-longer resolves the smaller swing. The failure note on the ring's partial
-swing gives the figures, and the cell note the sensitivity of the phase to
-each device group.
+beyond their budgets (in the README's sign-off run, 235 to 493 MHz at
+code 16 and a phase sigma of 19.9 degrees over 20 samples at tt). The output
+buffer was redesigned so that it resolves the smaller swing at ss and
+1.62 V. The failure note on the ring's partial swing gives the figures, and
+the cell note the sensitivity of the phase to each device group.

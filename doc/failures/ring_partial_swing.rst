@@ -27,8 +27,9 @@ half-cell move VBN and VBP away from the values that the ring would need.
 The frequency follows the current only as its 0.58th power, because the
 swing shrinks as the current rises.
 
-**Fix.** Not made yet. The buffer must resolve a 0.4 V single-ended swing
-at ss without a hysteretic latch, and the cell and its replica must be
-sized from the sensitivity table of the cell note, so that the devices that
-dominate the phase and frequency spread are enlarged and the swing comes
-closer to the replica's.
+**Fix.** The buffer was redesigned (a four-unit tail, two-unit references and
+first inverters whose threshold sits mid-swing, without the resistor
+feedback of its first try), so it resolves the swing at ss: the start-up at
+VTUNE 0.8 V and the pushing bench at ss now give figures within their rows.
+The ring itself still runs at partial swing, so its mismatch remains open
+(see the failure note on the I/Q phase over mismatch).
