@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Tail bias and enable
 * ------------------------------------------------------------------------------
-* With VBN near 1 V the nfet pass device is off at ss, 1.62 V and 0 C. The
-* pfet carries the bias there, with about 80 kohm.
+* VBN passes through a transmission gate, so that one of the two devices
+* conducts at every corner and supply whatever level VBN sits at.
 * The bias generator holds VBN near 0.79 V at tt, where one unit carries only
 * 6 uA. The tail therefore takes four units. With two, the conversion nodes
 * were too slow against their own mismatch, and some samples stopped toggling.
