@@ -76,7 +76,7 @@ if {$steady} {
     }
     lassign $frequencies first second
     lassign $phases early late
-    if {abs($second / $first - 1) > 2e-4 || abs($late - $early) > 0.5} {
+    if {abs($second / $first - 1) > 2e-4 || abs($late - $early) > 0.2} {
         error "not settled by $from s: [format %.4f [expr {$first / 1e6}]] then\
             [format %.4f [expr {$second / 1e6}]] MHz, phase error\
             [format %.3f $early] then [format %.3f $late] degrees"
