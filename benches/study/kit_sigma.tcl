@@ -16,21 +16,10 @@ set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. ..]]
 source [file join $here sensitivity_netlist.tcl]
 
-set options [dict create corner tt count 200 seed 1 simulate 1 only ""]
-foreach {key value} $argv {
-    if {![dict exists $options $key]} {
-        puts stderr "unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [::netlist::options [dict create corner tt count 200 seed 1 simulate 1 only ""] $argv]
 dict with options {}
 
-set corners {
-    tt {process tt res typ cap typ vdd 1.8  temp 27}
-    ss {process ss res high cap high vdd 1.62 temp 0}
-    ff {process ff res low cap low vdd 1.98 temp 85}
-}
+set corners $::netlist::corners
 dict with corners $corner {}
 
 # ------------------------------------------------------------------ geometries

@@ -16,20 +16,10 @@ source [file join $here sensitivity_netlist.tcl]
 source [file join $root benches post.tcl]
 
 set blocks [lindex $argv 0]
-set options [dict create corner tt vtune 1.0 code 16 seeds 20 first 1]
-foreach {key value} [lrange $argv 1 end] {
-    if {![dict exists $options $key]} {
-        puts stderr "unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [::netlist::options [dict create corner tt vtune 1.0 code 16 seeds 20 first 1] [lrange $argv 1 end]]
 dict with options {}
 
-set corners {
-    tt {process tt res typ cap typ vdd 1.8  temp 27}
-    ss {process ss res high cap high vdd 1.62 temp 0}
-}
+set corners $::netlist::corners
 dict with corners $corner {}
 
 # ------------------------------------------------------------------ blocks

@@ -16,22 +16,11 @@ source [file join $here sensitivity_netlist.tcl]
 source [file join $root benches post.tcl]
 
 set mode [lindex $argv 0]
-set options [dict create corner tt vtune "" code 16 settle 150 window 100 step 1]
-foreach {key value} [lrange $argv 1 end] {
-    if {![dict exists $options $key]} {
-        puts stderr "unknown option $key"
-        exit 2
-    }
-    dict set options $key $value
-}
+set options [::netlist::options [dict create corner tt vtune "" code 16 settle 150 window 100 step 1] [lrange $argv 1 end]]
 dict with options {}
 
 # ------------------------------------------------------------------ corner
-set corners {
-    tt {process tt res typ cap typ vdd 1.8  temp 27}
-    ss {process ss res high cap high vdd 1.62 temp 0}
-    ff {process ff res low cap low vdd 1.98 temp 85}
-}
+set corners $::netlist::corners
 if {![dict exists $corners $corner]} {
     puts stderr "unknown corner $corner"
     exit 2

@@ -4,6 +4,26 @@
 
 namespace eval ::netlist {}
 
+# ------------------------------------------------------------------ study options
+# Corners of the study runs, as the sign-off corners set them
+set ::netlist::corners {
+    tt {process tt res typ cap typ vdd 1.8  temp 27}
+    ss {process ss res high cap high vdd 1.62 temp 0}
+    ff {process ff res low cap low vdd 1.98 temp 85}
+}
+
+# KEY VALUE pairs over a dictionary of defaults; an unknown key ends the run
+proc ::netlist::options {defaults arguments} {
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            puts stderr "unknown option $key"
+            exit 2
+        }
+        dict set defaults $key $value
+    }
+    return $defaults
+}
+
 # ------------------------------------------------------------------ cards
 # Continuation lines are joined, and comments, inline comments and .include
 # cards dropped, since the copy is written as one file.
