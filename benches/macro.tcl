@@ -30,8 +30,23 @@ if {!$steady && !$startup} {
     error "a mismatch sample away from VTUNE = 1.0 V has nothing to measure"
 }
 
+# ------------------------------------------------------------------ wire estimates
+# The macro bench stays on the schematic, so its core takes the estimated wire
+# loads. A copy of the macro's subcircuit, with aveloq_core_wire in place of
+# aveloq_core, is read ahead of spice/aveloq.spice, because ngspice keeps the
+# first definition of a subcircuit. Its includes are left to the original.
+set macro [read [set channel [open [file join $root spice aveloq.spice]]]][close $channel]
+if {[regsub -all -line {(\s)aveloq_core$} $macro {\1aveloq_core_wire} macro] != 1} {
+    error "spice/aveloq.spice does not hold exactly one aveloq_core instance"
+}
+regsub -all -line {^\.include\s.*$} $macro {} macro
+write_file [file join $folder aveloq_wire.spice] $macro
+
 proc fixture {enable} {
+    global root folder
     return [join [list \
+        ".include \"$root/spice/aveloq_core_wire.spice\"" \
+        ".include \"$folder/aveloq_wire.spice\"" \
         [common] \
         "vdd     vdd    0 {vdd}" \
         "xvctrl  vdd 0 vctrl vctrl_filter" \

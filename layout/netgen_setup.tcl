@@ -22,9 +22,3 @@ foreach device {nfet_01v8 pfet_01v8 pfet_01v8_lvt res_high_po cap_mim_m3_1} {
         }
     }
 }
-
-# ------------------------------------------------------------------ wire estimates
-# The schematic's estimated wire capacitors stand for what extraction adds, so
-# they are left out of the comparison. signoff refuses any ideal element, so
-# they must leave the schematic once its layout is listed.
-ignore class c

@@ -24,7 +24,4 @@ xmira   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-cwtail  TAIL  VSS 1f
-cwda    DA    VSS 1f
-
 .ends aveloq_amp

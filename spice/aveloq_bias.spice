@@ -385,26 +385,4 @@ xen_vbn VBN   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xen_vbp VBP   EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_rel REL   ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------ wire
-cwnf    NF    VSS 2f
-cwsum   SUM   VSS 1f
-cwisp   ISP   VSS 5f
-cwrel   REL   VSS 2f
-cwna    NA    VSS 3f
-cwnb    NB    VSS 2f
-cwlr    LR    VSS 3f
-cwdr    DR    VSS 3f
-cwrn    RN    VSS 3f
-cwrt    RT    VSS 2f
-cwvgr   VGR   VSS 5f
-cwvgp   VGP   VSS 2f
-cwisn   ISN   VSS 10f
-cwvbp   VBP   VSS 10f
-cwvbn   VBN   VSS 10f
-cwcg0  CG0   VSS 3f
-cwcg1  CG1   VSS 3f
-cwcg2  CG2   VSS 3f
-cwcg3  CG3   VSS 3f
-cwcg4  CG4   VSS 3f
-
 .ends aveloq_bias

@@ -179,11 +179,4 @@ xcfbn   VBNF  VSS        sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrfsn   ISN   ISNF  VSS  sky130_fd_pr__res_high_po w=0.35 l=50
 xcfsn   ISNF  VSS        sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* ------------------------------------------------------------------ wire
-cwop    OUTP  VSS  25f
-cwon    OUTN  VSS  25f
-cwgp    GP    VSS  2f
-cwgn    GN    VSS  2f
-cwtail  TAIL  VSS  3f
-
 .ends aveloq_cell

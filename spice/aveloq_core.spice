@@ -61,27 +61,4 @@ xbias   VDD VSS VCTRL EN ENB T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0
 + GT4 GT3 GT2 GT1 GT0 VBN VBP ISN ISP REL NB NBS DR DRS LR LRS RN RNS aveloq_bias
 xring   VDD VSS VBN VBP ISN ISP REL I IB Q QB GT4 GT3 GT2 GT1 GT0 aveloq_ring
 
-* ------------------------------------------------------------------ wire
-* bias and trim lines run the length of the core
-cwvbn    VBN   VSS  20f
-cwvbp    VBP   VSS  20f
-cwisn    ISN   VSS  20f
-cwisp    ISP   VSS  10f
-cwenb    ENB   VSS  5f
-cwt4    T4    VSS  5f
-cwtb4   TB4   VSS  5f
-cwgt4   GT4   VSS  15f
-cwt3    T3    VSS  5f
-cwtb3   TB3   VSS  5f
-cwgt3   GT3   VSS  15f
-cwt2    T2    VSS  5f
-cwtb2   TB2   VSS  5f
-cwgt2   GT2   VSS  15f
-cwt1    T1    VSS  5f
-cwtb1   TB1   VSS  5f
-cwgt1   GT1   VSS  15f
-cwt0    T0    VSS  5f
-cwtb0   TB0   VSS  5f
-cwgt0   GT0   VSS  15f
-
 .ends aveloq_core

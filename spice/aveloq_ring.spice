@@ -19,12 +19,4 @@ xcell2  VDD VSS I  IB Q  QB VBN VBP ISN ISP GT4 GT3 GT2 GT1 GT0 aveloq_cell
 xrel    IB   REL  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ------------------------------------------------------------------ wire
-* cell-to-cell routing, both cells mirrored about the centre line
-cwi     I    VSS  4f
-cwib    IB   VSS  4f
-cwq     Q    VSS  4f
-cwqb    QB   VSS  4f
-cwrel   REL  VSS  1f
-
 .ends aveloq_ring
