@@ -152,7 +152,11 @@ foreach line [split [slurp $path] \n] {
         fail "$path:$start: value \"$value\" of $row is not a number"
     }
     dict lappend values $row $corner $value
-    dict set sources $row $netlist
+
+    # In a configuration of kind models, signoff writes "configured" where no
+    # cell of the bench is simulated from its schematic, which here means that
+    # the core and the kit cells are extracted.
+    dict set sources $row [expr {$netlist eq "configured" ? "extracted" : $netlist}]
 }
 if {$record ne ""} {
     fail "$path:$start: quote opened and never closed"

@@ -105,6 +105,14 @@ test results-1.5 {only the text between the markers changes} -setup {
         [string match "*stale table*" $text]
 } -result {1 1 1 0}
 
+test results-1.6 {a configured netlist is shown as extracted} -setup {
+    set folder [project]
+    rewrite [file join $folder run spec values.csv] ",deg,layout" ",deg,configured"
+    run_table $folder
+} -body {
+    lindex [table_row $folder replica_pm] 6
+} -result extracted
+
 # ------------------------------------------------------------------------------
 # Failures
 # ------------------------------------------------------------------------------
