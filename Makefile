@@ -49,8 +49,9 @@ test: rtl
 	tclsh tests/all.tcl
 	bash tests/logic/run.sh
 
-signoff: rtl
+signoff: rtl gds
 	signoff run $(CONFIG)
+	signoff run signoff/aveloq_core.toml
 
 # ------------------------------------------------------------------ later work
 model:

@@ -8,7 +8,7 @@ MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/ma
 KLAYOUT_DRC  := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
 PYTHON_EXE   ?= python3
 
-.PHONY: layout lvs pex layout-plot
+.PHONY: gds layout lvs pex layout-plot
 
 # ------------------------------------------------------------------ drawing
 # Magic exits with 0 when the script stops on an error, so an old GDS is
@@ -22,6 +22,9 @@ $(LAYOUT_DIR)/%.gds: layout/%.tcl layout/draw.tcl
 # A cell built from drawn cells reads their .mag from the output folder.
 $(LAYOUT_DIR)/aveloq_ring.gds: $(LAYOUT_DIR)/aveloq_cell.gds
 $(LAYOUT_DIR)/aveloq_core.gds: $(LAYOUT_DIR)/aveloq_ring.gds $(LAYOUT_DIR)/aveloq_bias.gds
+
+# the drawings alone, which signoff judges and extracts itself
+gds: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 
 # ------------------------------------------------------------------ DRC
 # Magic's full rules on the GDS as written, then the kit's deck on one thread.
@@ -64,8 +67,11 @@ lvs: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 	test -z "$$failed" || { echo "LVS failed:$$failed" >&2; exit 1; }
 
 # ------------------------------------------------------------------ extraction
-# capacitance only
-pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
+# Capacitance only. The benches that bind on the extracted core then rerun at
+# CORNER on signoff's own extraction of the same GDS; PEX_BENCHES= skips them.
+PEX_BENCHES ?= pushing loop trim
+
+pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds) rtl
 	@failed=; for cell in $(LAYOUT_CELLS); do \
 	    mkdir -p $(LAYOUT_DIR)/pex/$$cell && cp $(LAYOUT_DIR)/$$cell.gds $(LAYOUT_DIR)/pex/$$cell/ && \
 	    (cd $(LAYOUT_DIR)/pex/$$cell && CELL=$$cell MODE=pex $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1) && \
@@ -74,6 +80,7 @@ pex: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
 	        { echo "$$cell: extraction failed" >&2; failed="$$failed $$cell"; }; \
 	done; \
 	test -z "$$failed" || { echo "extraction failed:$$failed" >&2; exit 1; }
+	$(if $(PEX_BENCHES),$(SIM) $(PEX_BENCHES) --corner $(CORNER))
 
 # ------------------------------------------------------------------ picture
 layout-plot: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.gds)
