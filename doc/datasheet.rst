@@ -18,8 +18,11 @@ This is the third attempt at the frequency spread, on transistors. The
 measured figures are in the results table of the README, which names the
 sign-off run that made them. Every figure there comes from schematics with
 junction areas and estimated wire capacitance. The core (bias generator,
-ring and drivers) is drawn, DRC and LVS clean and extracted, but no bench
-runs on the extracted netlist yet.
+ring and drivers) is drawn, DRC and LVS clean and extracted, and the trim,
+pushing, loop and bias testbenches now simulate its extraction, while the
+macro testbench and loop_schematic keep the schematic with the estimates.
+The first figures on the extracted core are in the layout description,
+section 7.4.
 
 2. Ports
 ========
@@ -112,22 +115,24 @@ loop filter returned to VDD, and load I and Q with 100 fF and the divider's
 clock buffer (a kit clkbuf_1 on I and an equal dummy on Q). The testbenches
 are listed below.
 
-=========  ===========================================================
-Bench      Run
-=========  ===========================================================
-trim       Search on transistors with the RTL in d_cosim behind kit
-           cells, the frequency of the chosen code over its last count
-           window, then that code at VTUNE 1.1, 1.2, 0.9 and 0.8 V
-macro      From the operating point: I/Q phase error, duty and frequency
-           over 150 to 250 ns with a settle check; then start-up from EN
-           over 1.2 us
-pushing    VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and the
-           corner's code, from the operating point
-loop       AC return ratio of every bias loop, opened at the bias
-           generator's ports, at VTUNE 0.8 and 1.2 V and codes 0 and 31
-bias       Supply, EN and VTUNE ramped from zero in 100 ns, settling of
-           every replica node to VCTRL
-=========  ===========================================================
+==============  ===========================================================
+Bench           Run
+==============  ===========================================================
+trim            Search on transistors with the RTL in d_cosim behind kit
+                cells, the frequency of the chosen code over its last count
+                window, then that code at VTUNE 1.1, 1.2, 0.9 and 0.8 V
+macro           From the operating point: I/Q phase error, duty and frequency
+                over 150 to 250 ns with a settle check; then start-up from EN
+                over 1.2 us
+pushing         VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and the
+                corner's code, from the operating point
+loop            AC return ratio of every bias loop, opened at the bias
+                generator's ports, at VTUNE 0.8 and 1.2 V and codes 0 and 31
+loop_schematic  The loop testbench on the schematic core with its wire
+                estimates
+bias            Supply, EN and VTUNE ramped from zero in 100 ns, settling of
+                every replica node to VCTRL
+==============  ===========================================================
 
 Frequency, duty, phase, start-up and settling are measured by the Tcl
 library ``scripts/measure.tcl``, described in ``doc/measurement.txt``, whose

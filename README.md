@@ -64,9 +64,9 @@ only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`.
 
 ```
-.ci/run            # set-up, make test, then signoff run on every configuration
+.ci/run            # set-up, make test, make gds, then signoff run on every configuration
 make test          # measurement library, netlist check and trim-logic tests
-make signoff       # build the trim logic, run every bench at every corner, judge
+make signoff       # build the trim logic and the GDS, run every bench at every corner, judge
 ```
 
 While designing, one bench runs at one corner, for example
@@ -74,16 +74,27 @@ While designing, one bench runs at one corner, for example
 `make pushing CORNER=ss TEMP=85` (the pushing bench sets VDD itself and
 refuses a VDD). `make loop` and `make bias` run the stability and start-up
 benches. `make layout`, `make lvs` and `make pex` draw, check and extract
-the delay cell and the bias generator into `build/layout`, and
+the delay cell, the bias generator, the ring and the core into
+`build/layout`. `make pex` then reruns the pushing, loop and trim benches
+at `CORNER` on the extracted core (`PEX_BENCHES=` leaves them out), and
 `make layout-plot` redraws the layout pictures in `doc/`.
+
+Two configurations are signed off. `signoff/aveloq.toml` holds the
+specification's rows. Its trim, pushing, loop and bias benches simulate
+the core as extracted from `build/layout/aveloq_core.gds`, while the macro
+bench and `loop_schematic` simulate the schematic with its estimated wire
+loads (`spice/aveloq_core_wire.spice`). `signoff/aveloq_core.toml` judges
+the drawn core alone: DRC, LVS, extraction, the bias loops' phase margin at
+each corner, and a planted via fault that LVS must catch.
 
 A bench run prints every figure and a line for each row it bears on, and
 leaves each run's deck, log and waveform under
 `build/signoff/aveloq.sim.BENCH/spec/BENCH/CONDITION/`. `make signoff`
 writes `build/signoff/aveloq/report.json` and the results table's source
-`spec/values.csv`. `signoff sim` exits with 1 when any run gives no value
-or any row is missed, and `signoff run` exits with 1 on `SIGNOFF FAIL` and
-with 0 on `SIGNOFF OPEN` or `SIGNOFF PASS`, so make stops on a failure.
+`spec/values.csv`, and `build/signoff/aveloq_core/report.json` for the
+core. `signoff sim` exits with 1 when any run gives no value or any row is
+missed, and `signoff run` exits with 1 on `SIGNOFF FAIL` and with 0 on
+`SIGNOFF OPEN` or `SIGNOFF PASS`, so make stops on a failure.
 
 The run times below come from the CI run of commit b744ecc on 8 cores.
 Each simulation runs on one thread, and the time given is the elapsed time
@@ -98,8 +109,21 @@ of one run while the others shared the machine. The whole `.ci/run` took
 | pushing (`make pushing`) | 3 | up to 3.2 min | 9 min |
 | loop (`make loop`) | 12 | up to 0.8 min | 8 min |
 | `make test` | 1 | under 1 min | under 1 min |
-| `make layout lvs pex` | 1 | 0.8 min | 0.8 min |
+| `make layout lvs pex` | 1 | 0.8 min, then the benches | 0.8 min, then the benches |
 | `make crossings` | 1 | 37.5 CPU-min | 37.5 CPU-min |
+
+The work below came after that run. It was timed outside CI, two runs at
+a time, each on one core. loop_schematic was timed at tt only, and the core's
+configuration as a whole run (three corners, DRC, LVS, extraction and the
+fault).
+
+| Bench or configuration | Runs in `make signoff` | One run | All runs |
+|---|---|---|---|
+| loop_schematic | 12 | 0.6 min | about 7.4 min |
+| `signoff run signoff/aveloq_core.toml` | 1 | 3.0 CPU-min | 3.0 CPU-min |
+
+On the extracted core a pushing run took 181 s against 164 s on the
+schematic, a loop run 45 to 58 s against 36 to 48 s, and a bias run 272 s.
 
 The datasheet is `doc/datasheet.rst`, and the review of the plan and of
 the first cut is `doc/design_review.rst`.
