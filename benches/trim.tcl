@@ -24,8 +24,8 @@ set settle  0.2e-6
 set window  0.15e-6
 set points  {1.1 1.2 0.9 0.8}
 
-# step cap for the idle start; the ring's own edges set the step once it runs
-set tmax    1e-9
+# step cap: 1/40 of the period at 400 MHz
+set tmax    62.5e-12
 set stop    [expr {$deadline + [llength $points] * ($settle + $window) + 0.1e-6}]
 
 source [file join [file dirname [file normalize [info script]]] command.tcl]
@@ -63,10 +63,13 @@ foreach vtune $points {
 # Newton iterations while the ring was idle (30 times the CPU).
 # ngspice lowers trtol from 7 to 1 once a circuit holds an XSPICE device,
 # which more than doubles the time points of the ring; xtrtol puts back 7.
-# At 1 ns step cap and trtol 7 the ring runs within 0.25 % of a reference at
-# 10 ps and trtol 1, while trtol 15 is 1.3 to 2 % slow. KLU saves a quarter of
-# the matrix time here. Its first operating-point attempts fail with the
-# bridges in the circuit, and source stepping then finds the point.
+# Against a reference at 10 ps, trtol 1 and reltol 1e-4 (tt, code 16, fixed
+# code), a 1 ns cap ran 0.48 % slow, 62.5 ps 0.13 % and 50 ps 0.08 % slow.
+# Device bypass saves 40 % of the CPU but is not used: it strayed by up to
+# 0.3 % here, and left the macro testbench at 247 instead of 425 MHz.
+# KLU saves a quarter of the matrix time. Its first operating-point attempts
+# fail with the bridges in the circuit, and source stepping then finds the
+# point.
 set deck [join [list \
     "Aveloq trim search in d_cosim, then the tuning points at the read-back code" \
     [common] \
