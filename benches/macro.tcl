@@ -23,9 +23,11 @@ foreach name {vtune code MC_MM_SWITCH} {
 }
 
 # The steady run serves the rows at VTUNE = 1.0 V (phase, duty, the span
-# codes); the start-up run serves every row but the mismatch samples.
+# codes). The start-up run serves the untrimmed code 16 at VTUNE = 1.0 V and
+# every code at the ends of the tuning range, but not the mismatch samples
+# nor the span codes at VTUNE = 1.0 V, which no row judges for start-up.
 set steady  [expr {abs($parameter(vtune) - 1.0) < 1e-6}]
-set startup [expr {$parameter(MC_MM_SWITCH) == 0}]
+set startup [expr {$parameter(MC_MM_SWITCH) == 0 && (!$steady || $parameter(code) == 16)}]
 if {!$steady && !$startup} {
     error "a mismatch sample away from VTUNE = 1.0 V has nothing to measure"
 }
@@ -126,7 +128,7 @@ if {$startup} {
     simulate startup [join [list \
         "Aveloq macro start-up from enable" \
         [fixture "ven     ensrc  0 pulse(0 {vdd} 10n 100p 100p 1 2)"] \
-        ".tran 100p 1.2u 0 100p" \
+        ".tran 100p 1.05u 0 100p" \
         ".control" \
         "save v(i) v(q) v(en)" \
         "run" \
