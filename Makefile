@@ -44,6 +44,14 @@ CROSSINGS_OUT ?= build/crossings
 crossings: rtl
 	bash scripts/crossings.sh doc/records/crossings.txt $(CROSSINGS_OUT)
 
+# Run outside CI: 144 runs of the span testbench on the extracted core
+SWEEP_OUT   ?= build/sweep
+SWEEP_CORES ?= 2
+
+.PHONY: sweep
+sweep: rtl gds
+	bash scripts/sweep.sh doc/records/sweep.txt $(SWEEP_OUT) $(SWEEP_CORES)
+
 # ------------------------------------------------------------------ tests
 test: rtl
 	tclsh tests/all.tcl
