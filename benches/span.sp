@@ -19,7 +19,7 @@ xload   vdd 0 i q lo_load
 * oscillates at once on settled bias
 .ic v(xdut.ri)={vdd} v(xdut.rib)={vdd-1.0}
 
-.tran 50p 400n 0 50p
+.tran 50p 250n 0 50p
 
 .control
 save v(i)

@@ -39,7 +39,7 @@ temporary=$record.partial
     read -r user kernel < <(tail -n 1 "$out.time")
     echo "CPU:      $(awk -v u="$user" -v k="$kernel" 'BEGIN {printf "%.0f", u + k}') s"
     echo
-    echo "Frequency of I on the extracted core, counted from 300 to 400 ns after"
+    echo "Frequency of I on the extracted core, counted from 200 to 250 ns after"
     echo "the start from the operating point. Drift is the change between the two"
     echo "halves of that window."
     echo
