@@ -14,6 +14,10 @@ draw::pairs {OUTP OUTN  INP INN  GP GN}
 
 draw::ports {VDD VSS INP INN OUTP OUTN VBN VBP ISN ISP GT4 GT3 GT2 GT1 GT0}
 
+# The ring nodes' risers keep a free position on each side, because a riser
+# beside its complement or a bias line added several fF to every ring node.
+draw::spaced {OUTP OUTN INP INN}
+
 # ------------------------------------------------------------------ loads
 # Every load is four fingers a side in A A B B B B A A, A on OUTP.
 set outputs {VDD OUTP VDD OUTN VDD OUTN VDD OUTP VDD}
@@ -74,10 +78,13 @@ draw::row shift   0    shift
 draw::row filter  1500 filter_vbn filter_isn
 
 # Each region stays low enough for every diffusion to lie within 15 um of its ring.
+# The input pair sits next to the poly region, and the shift resistors below
+# the filters, so the ring nets drop to the ring's gap over the shortest way
+# and the shift resistor ends share no channel with the filter ends.
 draw::region load  VDD VDD {cross diode tuning source}
 draw::region slice VDD VDD {upper lower}
-draw::region nmos  {}  VSS {pair tail}
-draw::region poly  {}  VSS {shift filter}
+draw::region nmos  {}  VSS {tail pair}
+draw::region poly  {}  VSS {filter shift}
 
 # ------------------------------------------------------------------ ring ties
 draw::tie load_well  load  top    VDD
@@ -86,8 +93,9 @@ draw::tie nmos_sub   nmos  bottom VSS
 draw::tie poly_sub   poly  bottom VSS
 
 # ------------------------------------------------------------------ capacitors
-draw::capacitor shift_p    GP   OUTP 7000  left  load 2000
-draw::capacitor shift_n    GN   OUTN 7000  right load 4500
+# OUTP and OUTN on the top plates; the bottom plates' wiring loads GP and GN
+draw::capacitor shift_p    OUTP GP   7000  left  load 2000
+draw::capacitor shift_n    OUTN GN   7000  right load 4500
 draw::capacitor filter_vbn VBNF VSS  15000 left  nmos 2000
 draw::capacitor filter_isn ISNF VSS  12000 right nmos 5500
 

@@ -84,6 +84,7 @@ namespace eval draw {
     variable swap    [dict create]
     variable ports   [list]
     variable ties    [list]
+    variable spaced  [list]
 }
 
 # ------------------------------------------------------------------ painting
@@ -176,6 +177,12 @@ proc draw::region {name well ring rowlist} {
 proc draw::ports {list} {
     variable ports
     set ports $list
+}
+
+# spaced NETS: the risers of these nets get no neighbour at the riser pitch
+proc draw::spaced {list} {
+    variable spaced
+    set spaced $list
 }
 
 # tie NAME REGION SIDE NET: the via stack from a ring's metal1 to the riser of NET
@@ -495,6 +502,7 @@ proc draw::build {cell} {
     variable ports
     variable ties
     variable caps
+    variable spaced
 
     # terminals by row, x only
     set placed [dict create]
@@ -575,12 +583,30 @@ proc draw::build {cell} {
         }
     }
     set risers [lsort -real -index 1 [lsort -index 0 $risers]]
-    set span [expr {([llength $risers] - 1) * $rule(riser_pitch)}]
+
+    # an empty position on each side of a spaced net's riser
+    set slots {}
+    foreach item $risers {
+        set net [lindex $item 0]
+        if {$net in $spaced && [llength $slots] && [lindex $slots end] ne ""} {
+            lappend slots ""
+        }
+        lappend slots $net
+        if {$net in $spaced} {
+            lappend slots ""
+        }
+    }
+    if {[lindex $slots end] eq ""} {
+        set slots [lrange $slots 0 end-1]
+    }
+    set span [expr {([llength $slots] - 1) * $rule(riser_pitch)}]
     set riser_x [dict create]
     set index 0
-    foreach item $risers {
-        set x [expr {-$span / 2 + $index * $rule(riser_pitch)}]
-        dict set riser_x [lindex $item 0] [expr {$x / 10 * 10}]
+    foreach net $slots {
+        if {$net ne ""} {
+            set x [expr {-$span / 2 + $index * $rule(riser_pitch)}]
+            dict set riser_x $net [expr {$x / 10 * 10}]
+        }
         incr index
     }
     set xmin [expr {min($xmin, -$span / 2 - $rule(riser)) - $rule(side_margin)}]

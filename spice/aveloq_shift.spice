@@ -12,8 +12,9 @@
 * 100 kohm gives 0.5 V of shift at 5 uA
 xrs     OUT  GATE VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* 100 fF, about twice the gate load on GATE
-xcs     GATE OUT      sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 100 fF, about twice the gate load on GATE; OUT on the top plate, so the
+* bottom plate's wiring to the well loads GATE rather than the ring node
+xcs     OUT  GATE     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * long, so the shift current copies ISN closely; saturated above 0.15 V
 xsink   GATE ISN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=4 l=1
