@@ -152,10 +152,12 @@ draw::tap big_tap_a ptap 40000 VSS
 draw::tap big_tap_b ptap 40000 VSS
 
 # ------------------------------------------------------------------ resistors
-# one straight segment per schematic resistor
+# One straight segment per schematic resistor. The NB end of xrb and the NA
+# end of xr1 face the risers, because wiring on these high-impedance nodes
+# costs the reference loop its phase margin; NF and VDD take the far ends.
 draw::resistor divider_a 350 177000 {{NA NB}}
-draw::resistor divider_b 350 123000 {{NB NF}}
-draw::resistor reference 1000 66000 {{VDD NA}}
+draw::resistor divider_b 350 123000 {{NF NB}}
+draw::resistor reference 1000 55000 {{NA VDD}}
 draw::resistor shift 350 100000 {{LR GLR} {DR GDR} {RN GRN} {VDD GRH}}
 
 # ------------------------------------------------------------------ floorplan
@@ -194,7 +196,7 @@ draw::capacitor vgr VGR VSS 30000 left  amp     3000
 draw::capacitor isn ISN VSS 30000 right amp     5000
 draw::capacitor vgp VGP VSS 20000 left  nmos    2000
 draw::capacitor vbp VBP VDD 10000 right nmos    2000
-draw::capacitor vbn VBN VSS 10000 right nmos   15000
+draw::capacitor vbn VBN VSS 20000 right nmos   15000
 
 # ------------------------------------------------------------------ output
 # load reads an existing .mag, so an earlier run's cell is removed first and

@@ -5,7 +5,7 @@
 
 .subckt aveloq_amp VDD VSS INA INB BIAS OUT
 
-* half the ISP diode's current: about 5 uA at tt and VTUNE = 1.0 V
+* half the ISP diode's current: about 6 uA at tt and VTUNE = 1.0 V
 xtail   TAIL  BIAS  VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 

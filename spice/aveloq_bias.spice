@@ -61,8 +61,9 @@ xsu_k   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * a share of VGS(MF) below NA, and its own current also flows in R1, so the
 * base current is (VTUNE - V_OFF) / R1 with V_OFF = VGS(MF) (RA + R1) /
 * (RA + RB), about 0.35 V. A share of a gate voltage does not follow VDD.
-* 21.6 kohm, 30 uA at VTUNE = 1.0 V
-xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=66
+* 18 kohm, 36 uA at VTUNE = 1.0 V; sized on the extracted core, which puts
+* 403.5 MHz between codes 15 and 16 at tt
+xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=55
 xmf     VDD   NA    NF    VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
 + ad=0.9918 as=0.9918 pd=7.42 ps=7.42
@@ -370,7 +371,11 @@ xcgr    VGR   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcisn   ISN   VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcgp    VGP   VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcvbp   VBP   VDD sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvbn   VBN   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Above the ring's filter corners (17 MHz) the filter capacitors leave VBN,
+* so the loop gain steps up there. With 10 um the VBN loop crossed at 120 MHz
+* with 46 degrees (tt, code 0, VTUNE 1.2 V, extracted core); 20 um lowers the
+* step, so it crosses near 60 MHz, where the phase has recovered.
+xcvbn   VBN   VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * ==============================================================================
 * Enable
