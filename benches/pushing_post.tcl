@@ -20,9 +20,11 @@ proc settled {wave from to level} {
     return [measure::frequency $wave v(i) $from $to $level]
 }
 
-# 1.62 V from 150 to 250 ns, the step from 250 to 270 ns, 1.98 V from 470 ns
-set low  [settled $wave 150e-9 250e-9 0.81]
-set high [settled $wave 470e-9 570e-9 0.99]
+# 1.62 V from 200 to 300 ns, the step from 300 to 320 ns, 1.98 V from 520 ns.
+# On the extracted core at ss the ring's frequency still falls by 0.03 %
+# between the halves of 150 to 250 ns, and by 0.003 % from 200 ns on.
+set low  [settled $wave 200e-9 300e-9 0.81]
+set high [settled $wave 520e-9 620e-9 0.99]
 measure::print f_low_mhz  [expr {$low / 1e6}]
 measure::print f_high_mhz [expr {$high / 1e6}]
 measure::print push_pct   [expr {($high - $low) / $low * 100}]
