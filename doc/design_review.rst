@@ -286,3 +286,53 @@ code 16 and a phase sigma of 19.9 degrees over 20 samples at tt). The output
 buffer was redesigned so that it resolves the smaller swing at ss and
 1.62 V. The failure note on the ring's partial swing gives the figures, and
 the cell note the sensitivity of the phase to each device group.
+
+5. Drawn core and simulation cost
+=================================
+
+The core was drawn with Magic and is simulated extracted by the trim,
+pushing, loop, bias and span testbenches. The macro testbench, which judges
+the I/Q phase, duty cycle and start-up, stays on the schematic, whose wire
+estimates now come from the extraction. The faults found on the drawn core
+and in the cost of the runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 36 20
+
+   * - #
+     - Fault
+     - Covered by
+     - Status
+   * - 19
+     - The extracted ring ran 16 to 17 % slower than its schematic, because
+       each ring node carried 67 to 69 fF of wiring against a 29 fF
+       estimate
+     - Ring-node routing redrawn, reference resistor 18 kohm, estimates set
+       from the extraction (failure note on the extracted core); the trim,
+       pushing and loop rows run on the extracted core at every corner
+     - Built; figures in the README's sign-off run
+   * - 20
+     - The VBN loop crossed at 118 MHz with 46 degrees on the extracted
+       core (tt, code 0, VTUNE 1.2 V)
+     - VBN capacitor 20 um; replica_pm on the extracted core and
+       replica_pm_schematic on the schematic, and one loop row in the
+       core's own configuration of kind analog
+     - Built
+   * - 21
+     - The trim testbench capped its step at 1 ns, which ran 0.48 % slow
+       against a reference at 10 ps, trtol 1 and reltol 1e-4 (tt, code 16)
+     - Step cap 62.5 ps (0.13 % slow). Device bypass, which saves 40 % of
+       the CPU, was rejected, because it put the macro testbench at 247
+       instead of 425 MHz
+     - Built
+   * - 22
+     - A trim run costs about 46 CPU-minutes, against 15
+     - Start-up runs only where a row judges them; the analysis of the trim
+       run is in the pending list (trim_cpu)
+     - Open
+   * - 23
+     - A shifted contact in the drawn core
+     - Planted fault tests/faults/shifted_contact.patch, caught by the lvs
+       check of the core's configuration
+     - Built
