@@ -17,12 +17,18 @@ target=403.5
 
 command=(signoff sim "$config" span --corner "$corners" --at vdd=1.62,1.98 --at temp=0,85
          --at code=0,31 --at vtune=0.8,1.0,1.2 -j "$cores" --out "$out")
+# SWEEP_REPORT=1 writes the record again from the last run's log
 mkdir -p "$out" "$(dirname "$record")"
-rm -f "$out.log" "$out.time"
-/usr/bin/time -f "%U %S" -o "$out.time" "${command[@]}" > "$out.log" 2>&1
-status=$?
-commit=$(git rev-parse HEAD)
-state=$(git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" || echo "clean")
+if [[ ${SWEEP_REPORT:-0} == 1 && -f $out.log && -f $out.status ]]; then
+    status=$(cat "$out.status")
+else
+    rm -f "$out.log" "$out.time" "$out.status"
+    /usr/bin/time -f "%U %S" -o "$out.time" "${command[@]}" > "$out.log" 2>&1
+    status=$?
+    echo $status > "$out.status"
+    state=$(git status --porcelain --untracked-files=no | grep -q . && echo "with uncommitted changes" || echo "clean")
+    echo "$(git rev-parse HEAD) ($state)" > "$out.commit"
+fi
 
 # ------------------------------------------------------------------ record
 # One line per run: corner, vdd, temp, code, vtune, frequency and drift
@@ -34,7 +40,7 @@ temporary=$record.partial
     echo
     echo "Command:  make sweep"
     echo "          ${command[*]}"
-    echo "Commit:   $commit ($state)"
+    echo "Commit:   $(cat "$out.commit")"
     echo "Exit:     $status"
     read -r user kernel < <(tail -n 1 "$out.time")
     echo "CPU:      $(awk -v u="$user" -v k="$kernel" 'BEGIN {printf "%.0f", u + k}') s"
@@ -63,6 +69,10 @@ temporary=$record.partial
             if (!(key in high) || freq > high[key]) { high[key] = freq; highAt[key] = corner " " vdd " V " temp " C" }
             count[key]++
             runs++
+            if (vtune == 1) {
+                condition = corner " " vdd " V " temp " C"
+                if (code == 0) bottom[condition] = freq; else top[condition] = freq
+            }
         }
         /^span .*(error|failed|no value)/ { }
         END {
@@ -77,10 +87,16 @@ temporary=$record.partial
                     printf "code %2d  VTUNE %.1f V  no run gave a value\n", c, v / 10
             }
             print ""
-            if (("0_1" in high) && ("31_1" in low)) {
-                printf "At VTUNE 1.0 V, code 0 reaches at most %.3f MHz and code 31 at least %.3f MHz,\n", high["0_1"], low["31_1"]
-                printf "so %s MHz lies %s the range of every recorded condition.\n", target, (high["0_1"] < target && low["31_1"] > target) ? "within" : "outside"
+            if (("0_1" in high) && ("31_1" in low))
+                printf "At VTUNE 1.0 V, code 0 reaches up to %.3f MHz and code 31 down to %.3f MHz.\n", high["0_1"], low["31_1"]
+            conditions = covered = 0
+            for (condition in bottom) {
+                conditions++
+                if ((condition in top) && bottom[condition] < target && top[condition] > target) covered++
+                else uncovered[++outside] = sprintf("%s: code 0 %.3f MHz, code 31 %s MHz", condition, bottom[condition], (condition in top) ? sprintf("%.3f", top[condition]) : "no value")
             }
+            printf "Codes 0 to 31 cover %s MHz at VTUNE 1.0 V in %d of %d conditions.\n", target, covered, conditions
+            for (i = 1; i <= outside; i++) print "  not covered at " uncovered[i]
             printf "%d runs gave a frequency.\n", runs
             if (misses) { print ""; print "Runs without a frequency:"; for (i = 1; i <= misses; i++) print missing[i] }
         }' "$out.log"
