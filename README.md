@@ -79,6 +79,14 @@ the delay cell, the bias generator, the ring and the core into
 at `CORNER` on the extracted core (`PEX_BENCHES=` leaves them out), and
 `make layout-plot` redraws the layout pictures in `doc/`.
 
+Two records are made outside CI and committed with the command that made
+them. `make crossings` runs each block's shortest bench at the crossings of
+the ranges (doc/records/crossings.txt). `make sweep SWEEP_CORES=4` runs the
+span bench at codes 0 and 31 and VTUNE 0.8, 1.0 and 1.2 V over ss, tt and
+ff with R and C high and low, at 0 and 85 C and at 1.62 and 1.98 V, on the
+extracted core, and prints the spread and the conditions where codes 0 to
+31 do not cover 403.5 MHz (doc/records/sweep.txt, 144 runs, 184 CPU-minutes).
+
 Two configurations are signed off. `signoff/aveloq.toml` holds the
 specification's rows. Its trim, pushing, loop and bias benches simulate
 the core as extracted from `build/layout/aveloq_core.gds`, while the macro
