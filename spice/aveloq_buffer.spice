@@ -35,16 +35,13 @@ XOFFN     LOADN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  
 * ------------------------------------------------------------------------------
 * Each reference sinks half the tail current. A conversion node therefore
 * changes state when its side of the pair carries half the tail, which
-* happens at the input crossing. The duty loop sets the gate of XREFN2, and
-* XLIMIT keeps CONVN's pull-down below the whole tail, so that a static input
-* still decides the output and the operating point has a solution.
+* happens at the input crossing.
 XUPP      CONVP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
 XUPN      CONVN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
 XREFP1    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
 XREFP2    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
 XREFN1    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
-XREFN2    CONVN TRIM  LIMIT VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, its gate set by the duty loop
-XLIMIT    LIMIT BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ two VBN units cap the trimmed unit
+XREFN2    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
 XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 
@@ -74,39 +71,6 @@ XOUT_N    OUT   OUTB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 
 XOUT_P    OUT   OUTB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=5.5  l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58 $ equal rise and fall delay at tt
 
 * ------------------------------------------------------------------------------
-* Duty loop
-* ------------------------------------------------------------------------------
-* COPY and AGAIN are unloaded copies of OUT, so that the pump switches see
-* fast complementary edges centred on OUT's own crossing.
-XDCOPY_N  COPY  OUT   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, gate load on OUT only
-XDCOPY_P  COPY  OUT   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ twice the nfet, threshold near VDD/2
-XDAGAIN_N AGAIN COPY  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ copy of XDCOPY_N
-XDAGAIN_P AGAIN COPY  VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ copy of XDCOPY_P
-
-* pump current, two VBN units through a pfet mirror
-XDREF     DBIAS BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit
-XDBIAS    DBIAS DBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ long, its mismatch only scales the pump
-XDTAIL    DTAIL DBIAS VDD   VDD  sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice XDBIAS
-
-* Charge pump: the tail charges CTRL while OUT is low and is mirrored out of
-* CTRL while OUT is high, so CTRL settles where OUT spends half the period high.
-XDSINK    DMIR  COPY  DTAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, least channel charge
-XDSOURCE  CTRL  AGAIN DTAIL VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, least channel charge
-XDMIR     DMIR  DMIR  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=4    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 8 um2, about 1 % ratio sigma
-
-* XDOUT is 7 % wider than XDMIR. This cancels the pump's own skew, which
-* comes from AGAIN lagging COPY by one inverter, and centres OUT near 50 %.
-XDOUT     CTRL  DMIR  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2.14 l=4    ad=0.621 as=0.621 pd=4.86  ps=4.86  $ XDMIR plus 7 %
-XDCLEAR   CTRL  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum, static when on
-XDCAP     CTRL  VSS   sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 160 fF, loop settles in about 30 ns
-
-* The pump moves CTRL by about 20 mV in each half period. Unfiltered, that
-* ripple beat against the ring and moved the edges by up to 0.5 degree from
-* window to window, so TRIM sees CTRL through a pole near 80 MHz.
-XDFILTER  CTRL  TRIM  VSS   sky130_fd_pr__res_high_po w=0.35 l=40  $ about 37 kohm
-XDHOLD    TRIM  VSS   sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 fF, pole well above the loop's 20 MHz
-
-* ------------------------------------------------------------------------------
 * Wire estimates
 * ------------------------------------------------------------------------------
 CBIAS     BIAS   VSS 1f  $ wire
@@ -119,9 +83,5 @@ CLATCHP   LATCHP VSS 1f  $ wire
 CLATCHN   LATCHN VSS 1f  $ wire
 COUTB     OUTB   VSS 2f  $ wire
 CTWIN     TWIN   VSS 2f  $ wire
-CCTRL     CTRL   VSS 1f  $ wire
-CTRIM     TRIM   VSS 1f  $ wire
-CDTAIL    DTAIL  VSS 1f  $ wire
-CCOPY     COPY   VSS 1f  $ wire
 
 .ends aveloq_buffer
