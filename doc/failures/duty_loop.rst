@@ -11,8 +11,8 @@ that pull CONVN down, in series with a limit of two VBN units, so the
 correction stays within one VBN unit each way and a static input still
 decides the output at the operating point. A first version without the
 limit had no operating point at ss (gmin and source stepping failed). A
-second version fed the reference from CTRL directly. The version of commit
-5f26f1d adds a 37 kohm and 50 fF filter between CTRL and the reference,
+second version, the loop without filter below, fed the reference from CTRL
+directly. The version of commit 5f26f1d adds a 37 kohm and 50 fF filter between CTRL and the reference,
 because the pump ripple (about 20 mV each half period) moved the output
 edges by up to 0.5 degree between windows at code 31.
 
@@ -20,14 +20,14 @@ edges by up to 0.5 degree between windows at code 31.
 of the high pulses of I and Q is what a perfect duty correction leaves, and
 ``tclsh benches/study/edge_centre.tcl`` gives it from the runs of the macro
 testbench. The following table lists the phase error over the 20 mismatch
-samples at VTUNE 1.0 V and code 16. The phase of a sample that the testbench
+samples at VTUNE 1.0 V and code 16 (17 at ss, see below). The phase of a sample that the testbench
 rejected as not settled is included, taken from its own waveform.
 
    Buffer                        Corner  Rising edges      Centres           Duty (%)
                                          mean, sigma (deg) mean, sigma (deg)
    open loop (commit 84c12d5)    tt      1.96, 19.91       -0.28, 6.26       24.1 to 63.1
    loop without filter           tt      1.29, 6.78        1.43, 6.69        47.8 to 51.2
-   loop with filter (5f26f1d)  tt      1.36, 7.65        0.43, 6.47        44.8 to 51.4
+   loop with filter (5f26f1d)    tt      1.36, 7.65        0.43, 6.47        44.8 to 51.4
    loop without filter           ss      -0.72, 9.79       -0.25, 9.42       47.8 to 53.3
 
 At ss, 3 of the 20 samples still gave no phase. In sample 4, I stayed low,
