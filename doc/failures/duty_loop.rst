@@ -5,23 +5,24 @@ Duty loop in the output buffers
 that a duty error from the ring or from the buffer's own offsets no longer
 moves the rising edge. Two unloaded inverters copy OUT and drive a pair of
 pfet switches. A pump current of two VBN units charges the node CTRL while
-OUT is low and is mirrored (nfet, 2/4) out of CTRL while OUT is high, onto
-a 160 fF MIM capacitor. CTRL drives the gate of one of the two references
-that pull CONVN down, in series with a limit of two VBN units, so the
-correction stays within one VBN unit each way and a static input still
-decides the output at the operating point. A first version without the
-limit had no operating point at ss (gmin and source stepping failed). A
-second version, the loop without filter below, fed the reference from CTRL
-directly. The version of commit 5f26f1d adds a 37 kohm and 50 fF filter between CTRL and the reference,
-because the pump ripple (about 20 mV each half period) moved the output
-edges by up to 0.5 degree between windows at code 31.
+OUT is low and is mirrored (nfet, 2/4) out of CTRL while OUT is high, onto a
+160 fF MIM capacitor. CTRL drives the gate of one of the two references that
+pull CONVN down, in series with a limit of two VBN units, so the correction
+stays within one VBN unit each way and a static input still decides the
+output at the operating point. A first version without the limit had no
+operating point at ss (gmin and source stepping failed). A second version,
+the loop without filter below, fed the reference from CTRL directly. The
+version of commit 5f26f1d adds a 37 kohm and 50 fF filter between CTRL and
+the reference, because the pump ripple (about 20 mV each half period) moved
+the output edges by up to 0.5 degree between windows at code 31.
 
-**Seen.** The pulse centres set the floor. The phase between the centres
-of the high pulses of I and Q is what a perfect duty correction leaves, and
+**Seen.** The pulse centres set the floor. The phase between the centres of
+the high pulses of I and Q is what a perfect duty correction leaves, and
 ``tclsh benches/study/edge_centre.tcl`` gives it from the runs of the macro
 testbench. The following table lists the phase error over the 20 mismatch
-samples at VTUNE 1.0 V and code 16 (17 at ss, see below). The phase of a sample that the testbench
-rejected as not settled is included, taken from its own waveform.
+samples at VTUNE 1.0 V and code 16 (17 at ss, see below). The phase of a
+sample that the testbench rejected as not settled is included, taken from
+its own waveform.
 
    Buffer                        Corner  Rising edges      Centres           Duty (%)
                                          mean, sigma (deg) mean, sigma (deg)
