@@ -43,15 +43,15 @@ left 2 of 20 samples and code 31 not settled at tt, and 3 of 20 at ss. The
 loop with filter settled at code 31 but left 4 of 20 samples not settled at
 tt, and at ff the nominal run (code 16) moved from 0.910 to 0.384 degree
 between the two halves of the window, so the duty and startup rows lost
-their ff values. In study decks run directly in ngspice at ff (loop without
-filter, not kept), the phase over 25 ns windows wandered by 1.5 degrees with
+their ff values. In study decks run directly in ngspice at ff (the first two
+versions, not kept), the phase over 25 ns windows wandered by 1.5 degrees with
 a period of 100 to 200 ns. It settled when both buffer inputs were fed
 through ideal followers of the ring nodes, when only the I loop was closed,
 and when CTRL was frozen at its average.
 
-The nominal figures of the loop with filter were as follows. The open-loop
-figures at tt come from the same testbench, and those at ss and ff from the
-README results of commit b744ecc.
+The nominal figures of the loops were as follows. The open-loop figures at
+tt come from the same testbench, and those at ss from the README results of
+commit b744ecc (note 1).
 
    Figure                   tt open   tt loop   ss loop (1)  ff loop
    Duty, I and Q (%)        49.14     50.00     51.47        not settled
@@ -62,7 +62,7 @@ README results of commit b744ecc.
    Start-up (ns)            464       471       383          not run
    Start-up, tuning (ns)    359-657   192-654   307-902      119-189
 
-(1) loop without filter. The open-loop buffer gave 651.9 ns and 479.6 to
+(1) Loop without filter. The open-loop buffer gave 651.9 ns and 479.6 to
 911 ns of start-up at ss.
 
 In a testbench of one buffer driven by one period of the ring waveform, a
