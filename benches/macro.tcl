@@ -128,7 +128,7 @@ if {$startup} {
     simulate startup [join [list \
         "Aveloq macro start-up from enable" \
         [fixture "ven     ensrc  0 pulse(0 {vdd} 10n 100p 100p 1 2)"] \
-        ".tran 100p 1.05u 0 100p" \
+        ".tran 100p 1.2u 0 100p" \
         ".control" \
         "save v(i) v(q) v(en)" \
         "run" \
