@@ -19,7 +19,10 @@ command=(signoff sim "$config" span --corner "$corners" --at vdd=1.62,1.98 --at 
          --at code=0,31 --at vtune=0.8,1.0,1.2 -j "$cores" --out "$out")
 # SWEEP_REPORT=1 writes the record again from the last run's log
 mkdir -p "$out" "$(dirname "$record")"
-if [[ ${SWEEP_REPORT:-0} == 1 && -f $out.log && -f $out.status ]]; then
+if [[ ${SWEEP_REPORT:-0} == 1 ]]; then
+    for file in "$out.log" "$out.status" "$out.time" "$out.commit"; do
+        [[ -f $file ]] || { echo "sweep.sh: no $file to report from" >&2; exit 1; }
+    done
     status=$(cat "$out.status")
 else
     rm -f "$out.log" "$out.time" "$out.status"
@@ -74,7 +77,6 @@ temporary=$record.partial
                 if (code == 0) bottom[condition] = freq; else top[condition] = freq
             }
         }
-        /^span .*(error|failed|no value)/ { }
         END {
             print ""
             print "Spread at each code and tuning voltage"
@@ -89,11 +91,15 @@ temporary=$record.partial
             print ""
             if (("0_1" in high) && ("31_1" in low))
                 printf "At VTUNE 1.0 V, code 0 reaches up to %.3f MHz and code 31 down to %.3f MHz.\n", high["0_1"], low["31_1"]
+            for (condition in bottom) seen[condition] = 1
+            for (condition in top) seen[condition] = 1
             conditions = covered = 0
-            for (condition in bottom) {
+            for (condition in seen) {
                 conditions++
-                if ((condition in top) && bottom[condition] < target && top[condition] > target) covered++
-                else uncovered[++outside] = sprintf("%s: code 0 %.3f MHz, code 31 %s MHz", condition, bottom[condition], (condition in top) ? sprintf("%.3f", top[condition]) : "no value")
+                if ((condition in bottom) && (condition in top) && bottom[condition] < target && top[condition] > target) covered++
+                else uncovered[++outside] = sprintf("%s: code 0 %s MHz, code 31 %s MHz", condition,
+                    (condition in bottom) ? sprintf("%.3f", bottom[condition]) : "no value",
+                    (condition in top) ? sprintf("%.3f", top[condition]) : "no value")
             }
             printf "Codes 0 to 31 cover %s MHz at VTUNE 1.0 V in %d of %d conditions.\n", target, covered, conditions
             for (i = 1; i <= outside; i++) print "  not covered at " uncovered[i]
