@@ -336,3 +336,16 @@ and in the cost of the runs are listed in the following table.
      - Planted fault tests/faults/shifted_contact.patch, caught by the lvs
        check of the core's configuration
      - Built
+   * - 24
+     - The planted start-up fault patched only the bias schematic, while the
+       bias testbench now simulates the extracted core, so bias_startup
+       still passed with the fault in place
+     - The patch must also change layout/aveloq_bias.tcl and redraw the
+       core
+     - Open (pending row aveloq:faults)
+   * - 25
+     - Start-up at ss, code 0 and VTUNE 0.8 V took about 1.07 us after the
+       re-centring
+     - Row startup_tuning, start-up run of 1.2 us (start-up failure note
+       on the re-centred core)
+     - Open (pending row aveloq:spec:startup_tuning)
