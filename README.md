@@ -115,34 +115,27 @@ core. `signoff sim` exits with 1 when any run gives no value or any row is
 missed, and `signoff run` exits with 1 on `SIGNOFF FAIL` and with 0 on
 `SIGNOFF OPEN` or `SIGNOFF PASS`, so make stops on a failure.
 
-The run times below come from the CI run of commit b744ecc on 8 cores.
-Each simulation runs on one thread, and the time given is the elapsed time
-of one run while the others shared the machine. The whole `.ci/run` took
-44 minutes and 243.5 CPU-minutes of user time.
+The run times below come from the CI run of commit 55ac2fb on 8 cores,
+where up to twelve simulations shared the machine. Each simulation runs on
+one thread, and the time given is the elapsed time of one run, which is
+above its CPU time while the machine was oversubscribed. The whole
+`.ci/run` took 80 minutes and 316 CPU-minutes of user and system time.
 
 | Bench (make target) | Runs in `make signoff` | One run | All runs |
 |---|---|---|---|
-| trim (`make trim`) | 3 | 37 to 43 min | 121 min |
-| macro (`make bench`) | 61 | up to 4.7 min | 117 min |
-| bias (`make bias`) | 3 | up to 4.0 min | 11 min |
-| pushing (`make pushing`) | 3 | up to 3.2 min | 9 min |
-| loop (`make loop`) | 12 | up to 0.8 min | 8 min |
+| trim (`make trim`) | 3 | up to 75 min (69 to 75 CPU-min) | 214 min |
+| macro (`make bench`) | 61 | up to 7.1 min | 136 min |
+| bias (`make bias`) | 3 | up to 10.7 min | 29 min |
+| loop (`make loop`) | 12 | up to 2.7 min | 22 min |
+| loop_schematic | 12 | up to 1.6 min | 11 min |
+| pushing (`make pushing`) | 3 | up to 5.0 min | 15 min |
 | `make test` | 1 | under 1 min | under 1 min |
 | `make layout lvs pex` | 1 | 0.8 min, then the benches | 0.8 min, then the benches |
-| `make crossings` | 1 | 37.5 CPU-min | 37.5 CPU-min |
 
-The work below came after that run. It was timed outside CI, two runs at
-a time, each on one core. loop_schematic was timed at tt only, and the core's
-configuration as a whole run (three corners, DRC, LVS, extraction and the
-fault).
-
-| Bench or configuration | Runs in `make signoff` | One run | All runs |
-|---|---|---|---|
-| loop_schematic | 12 | 0.6 min | about 7.4 min |
-| `signoff run signoff/aveloq_core.toml` | 1 | 3.0 CPU-min | 3.0 CPU-min |
-
-On the extracted core a pushing run took 181 s against 164 s on the
-schematic, a loop run 45 to 58 s against 36 to 48 s, and a bias run 272 s.
+Outside CI, a trim run on the extracted core took 46 CPU-minutes at tt
+alone on the machine (commit dda9b0e), `signoff run signoff/aveloq_core.toml`
+2.4 CPU-minutes, `make sweep` 184 CPU-minutes (commit 9e9cdcc) and
+`make crossings` 37.5 CPU-minutes (commit 0be18ba).
 
 The datasheet is `doc/datasheet.rst`, and the review of the plan and of
 the first cut is `doc/design_review.rst`.
