@@ -12,7 +12,7 @@ set netlist $::env(SIGNOFF_NETLIST)
 source [file join [file dirname [file normalize [info script]]] command.tcl]
 
 # ------------------------------------------------------------------ deck
-# The loop testbench as it stands, with each core taken with its wire
+# The loop testbench as it stands, with its core taken with the wire
 # estimates. Its includes and parameter defaults are dropped, since the
 # header and the common includes take their place.
 set text [read [set channel [open [file join $root benches loop.sp]]]][close $channel]
@@ -23,8 +23,8 @@ foreach line [lrange [split $text \n] 1 end] {
     }
     lappend body [regsub {\maveloq_core\s*$} $line aveloq_core_wire]
 }
-if {[llength [lsearch -all -regexp $body {\maveloq_core_wire$}]] != 4} {
-    error "benches/loop.sp no longer holds four cores"
+if {[llength [lsearch -all -regexp $body {\maveloq_core_wire$}]] != 1} {
+    error "benches/loop.sp no longer holds one core instance"
 }
 
 set log [simulate loop [join [list \
@@ -34,10 +34,4 @@ set log [simulate loop [join [list \
     {*}$body] \n]]
 
 # ------------------------------------------------------------------ figures
-set margins [regexp -all -inline -line {^pm_deg\s*=\s*(\S+)} $log]
-if {[llength $margins] != 8} {
-    error "the run printed [expr {[llength $margins] / 2}] phase margins, not four"
-}
-foreach {- value} $margins {
-    measure::print pm_deg $value %.10g
-}
+source [file join [file dirname [file normalize [info script]]] loop_post.tcl]

@@ -7,7 +7,8 @@ package provide aveloq_measure 1.0
 
 namespace eval ::measure {
     namespace export read_wave column scale crossings frequency duty phase \
-        phase_error full_swing_time settling_time worst print
+        phase_error full_swing_time settling_time return_ratio phase_margin \
+        worst print
 
     # Accept decimal numbers only, because a diverged run writes nan or inf.
     variable numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -514,6 +515,118 @@ proc ::measure::settling_time {wave signal from tolerance {final ""}} {
             only at $settled, in the last [expr {100 * $finalShare}]% of the record"
     }
     return $settled
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Complex numbers are {real imaginary} pairs.
+proc ::measure::Complex {what value} {
+    if {[llength $value] != 2} {
+        Fail ARGUMENT "$what must be a real and an imaginary part, not \"$value\""
+    }
+    lassign $value real imaginary
+    return [list [Number "$what, real part" $real] [Number "$what, imaginary part" $imaginary]]
+}
+
+proc ::measure::Divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0.0} {
+        Fail SIGNAL "division by zero in the loop gain"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Middlebrook's double injection at one break. The first run drives a series
+# source that holds the amplifier side at the replica side plus the injection;
+# it gives the replica and amplifier voltages. The second run drives 1 A into
+# the replica side and gives the series source's current, which flows from the
+# amplifier side into the replica side. Both sides stay loaded, so the result
+# is the loop's return ratio, positive at low frequency in a negative loop.
+proc ::measure::return_ratio {replica amplifier series} {
+    set count [llength $replica]
+    if {$count == 0 || [llength $amplifier] != $count || [llength $series] != $count} {
+        Fail ARGUMENT "[llength $replica] replica, [llength $amplifier] amplifier and\
+            [llength $series] series values, but one of each is needed per frequency"
+    }
+    set result {}
+    foreach v $replica a $amplifier i $series {
+        set v [Complex "replica voltage" $v]
+        set a [Complex "amplifier voltage" $a]
+        set i [Complex "series current" $i]
+        lassign [Divide $v $a] vr vi
+        set tv [list [expr {-$vr}] [expr {-$vi}]]
+        lassign [Divide {1.0 0.0} $i] ir ii
+        set ti [list [expr {-1.0 - $ir}] [expr {-$ii}]]
+        lassign $tv tvr tvi
+        lassign $ti tir tii
+        set numerator   [list [expr {$tvr * $tir - $tvi * $tii - 1.0}] [expr {$tvr * $tii + $tvi * $tir}]]
+        set denominator [list [expr {$tvr + $tir + 2.0}] [expr {$tvi + $tii}]]
+        lappend result [Divide $numerator $denominator]
+    }
+    return $result
+}
+
+# Phase margin at every unity crossing of the gain, interpolated on a log
+# frequency axis; the smallest margin and its frequency are returned. The
+# loop must be negative with a gain above unity at the first frequency and
+# below it at the last.
+proc ::measure::phase_margin {frequencies ratios} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $ratios] != $count} {
+        Fail ARGUMENT "$count frequencies and [llength $ratios] loop gains,\
+            at least two of each and as many of one as of the other are needed"
+    }
+    set logs {}
+    set gains {}
+    set phases {}
+    foreach frequency $frequencies ratio $ratios {
+        set frequency [Number "frequency" $frequency]
+        if {$frequency <= 0.0 || ([llength $logs] && log10($frequency) <= [lindex $logs end])} {
+            Fail ARGUMENT "frequencies must be positive and rising, not $frequency"
+        }
+        lassign [Complex "loop gain" $ratio] real imaginary
+        if {$real == 0.0 && $imaginary == 0.0} {
+            Fail SIGNAL "the loop gain is zero at $frequency Hz"
+        }
+        set phase [expr {atan2($imaginary, $real) * 180.0 / acos(-1.0)}]
+        if {[llength $phases]} {
+            set phase [expr {$phase - 360.0 * round(($phase - [lindex $phases end]) / 360.0)}]
+        }
+        lappend logs   [expr {log10($frequency)}]
+        lappend gains  [expr {10.0 * log10($real * $real + $imaginary * $imaginary)}]
+        lappend phases $phase
+    }
+    if {abs([lindex $phases 0]) >= 90.0} {
+        Fail SIGNAL "the loop is positive at [lindex $frequencies 0] Hz\
+            (phase [format %.1f [lindex $phases 0]] degrees)"
+    }
+    if {[lindex $gains 0] <= 0.0} {
+        Fail SIGNAL "the loop gain is below unity at [lindex $frequencies 0] Hz"
+    }
+    if {[lindex $gains end] >= 0.0} {
+        Fail SIGNAL "the loop gain is still above unity at [lindex $frequencies end] Hz"
+    }
+
+    set margin ""
+    for {set k 1} {$k < $count} {incr k} {
+        set g0 [lindex $gains $k-1]
+        set g1 [lindex $gains $k]
+        if {($g0 > 0.0) == ($g1 > 0.0)} {
+            continue
+        }
+        set share [expr {$g0 / ($g0 - $g1)}]
+        set log   [expr {[lindex $logs $k-1] + $share * ([lindex $logs $k] - [lindex $logs $k-1])}]
+        set phase [expr {[lindex $phases $k-1] + $share * ([lindex $phases $k] - [lindex $phases $k-1])}]
+        if {$margin eq "" || 180.0 + $phase < $margin} {
+            set margin [expr {180.0 + $phase}]
+            set unity  [expr {10.0 ** $log}]
+        }
+    }
+    return [dict create margin $margin unity $unity]
 }
 
 # ------------------------------------------------------------------------------
