@@ -197,6 +197,7 @@ draw::capacitor isn ISN VSS 30000 right amp     5000
 draw::capacitor vgp VGP VSS 20000 left  nmos    2000
 draw::capacitor vbp VBP VDD 10000 right nmos    2000
 draw::capacitor vbn VBN VSS 20000 right nmos   15000
+draw::capacitor divider NB NA 12000 left nmos  24000
 
 # ------------------------------------------------------------------ output
 # load reads an existing .mag, so an earlier run's cell is removed first and

@@ -70,6 +70,11 @@ xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
 * 177 kohm and 123 kohm
 xra     NA    NB    VSS  sky130_fd_pr__res_high_po w=0.35 l=177
 xrb     NB    NF    VSS  sky130_fd_pr__res_high_po w=0.35 l=123
+* Across RA: the divider's 72 kohm on the amplifier gate and wiring made NB
+* lag NA by about 20 degrees at the reference loop's crossover (18 MHz at tt,
+* code 0, VTUNE 1.2 V). This capacitor carries NA's swing to NB past the
+* crossover, and above 10 um the margin no longer grows.
+xcdiv   NB    NA   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xaref   VDD VSS NBS VCTRL ISP VGR aveloq_amp
 * I1 flows in 18 double units (1.52/2) of the load array
 xmref1  NA    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=1.52 l=2
