@@ -72,9 +72,11 @@ frequency trim (sections 2 and 3).
 
 ``aveloq_bias`` holds four loops, each with a five-transistor amplifier on
 low-threshold PMOS inputs. The reference loop holds VCTRL on a divider node
-and sets I1 = (VTUNE - V_OFF) / R1 in a 21.6 kohm res_high_po, with V_OFF,
+and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm res_high_po, with V_OFF,
 about 0.35 V, a fixed share of an NMOS gate voltage, so it does not follow
-VDD. Arrays of 36 + code units copy I1 into a load replica and, at 0.55 of
+VDD. A 12 um MIM capacitor across the divider's upper resistor carries the
+reference swing to the divider node past the loop's crossover, which the
+divider's own pole would otherwise delay. Arrays of 36 + code units copy I1 into a load replica and, at 0.55 of
 that, into a diode replica. The VBP loop holds the load replica at VCTRL,
 the shift loop the diode replica (through ISN, the current that sets the
 gate shift), and the VBN loop the low level of a replica half-cell. A
@@ -126,8 +128,11 @@ macro           From the operating point: I/Q phase error, duty and frequency
                 over 1.2 us
 pushing         VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and the
                 corner's code, from the operating point
-loop            AC return ratio of every bias loop, opened at the bias
-                generator's ports, at VTUNE 0.8 and 1.2 V and codes 0 and 31
+loop            Return ratio of every bias loop by double injection (a
+                series voltage run and a shunt current run), each loop opened
+                at the bias generator's ports in a macro of its own with its
+                buffers and loads, so that both sides of the break stay
+                loaded, at VTUNE 0.8 and 1.2 V and codes 0 and 31
 loop_schematic  The loop testbench on the schematic core with its wire
                 estimates
 bias            Supply, EN and VTUNE ramped from zero in 100 ns, settling of

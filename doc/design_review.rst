@@ -349,3 +349,8 @@ and in the cost of the runs are listed in the following table.
      - Row startup_tuning, start-up run of 1.2 us (start-up failure note
        on the re-centred core)
      - Open (pending row aveloq:spec:startup_tuning)
+   * - 26
+     - An inductor break unloaded NB, so the reference loop read 56.9, not
+       42.5 degrees (tt, code 0, VTUNE 1.2 V)
+     - Double injection; 12 um MIM across the divider's upper resistor
+     - Built; open at ff, 1.62 V, 85 C
