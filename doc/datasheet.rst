@@ -168,3 +168,8 @@ and 1.62 V the tuning curve flattens above VTUNE = 1.1 V, where VCTRL leaves
 the cell's input pair and tail little headroom. The
 figures are in the failure note on the ring's partial swing, and the open
 rows in ``signoff/pending``.
+
+At ff, 1.62 V and 85 C with VTUNE = 1.2 V the bias amplifiers run out of
+output range and the replica loops leave regulation. The replica half-cell's
+low level then sits 52 mV (code 0) to 115 mV (code 31) above VCTRL (failure
+note on the bias amplifiers' output range).
