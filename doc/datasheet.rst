@@ -163,11 +163,14 @@ results table. Both come from schematics.
 
 The ring swings over only about half of the range that its replicas set,
 so mismatch in the cells and the replicas spreads the frequency, the I/Q
-phase and the duty cycle far beyond their budgets, and at the slow corner
-and 1.62 V the tuning curve flattens above VTUNE = 1.1 V, where VCTRL leaves
-the cell's input pair and tail little headroom. The
-figures are in the failure note on the ring's partial swing, and the open
-rows in ``signoff/pending``.
+phase and the duty cycle far beyond their budgets, so the trim cannot bring
+every die within 2 % of 403.5 MHz. At the slow corner and 1.62 V the tuning
+curve flattens above VTUNE = 1.1 V, where VCTRL leaves the cell's input pair
+and tail little headroom. The figures are in the failure note on the ring's
+partial swing, and the open rows in ``signoff/pending``.
+
+At ss with R and C low, 1.62 V and 0 C, the ring stops at code 31 and
+VTUNE = 1.2 V.
 
 At ff, 1.62 V and 85 C with VTUNE = 1.2 V the bias amplifiers run out of
 output range and the replica loops leave regulation. The replica half-cell's

@@ -354,3 +354,9 @@ and in the cost of the runs are listed in the following table.
        42.5 degrees (tt, code 0, VTUNE 1.2 V)
      - Double injection; 12 um MIM across the divider's upper resistor
      - Built; open at ff, 1.62 V, 85 C
+   * - 27
+     - At tt, mismatch samples at code 16 spanned 205 to 471 MHz, past codes 0
+       and 31; the ring stops at ss, R and C low, 1.62 V, 0 C, code 31,
+       VTUNE 1.2 V
+     - Written as failing
+     - Open
