@@ -36,7 +36,7 @@ e325d29. The supply and temperature ends were run with ``--at``.
 Condition                   Extracted core, deg     Schematic, deg
                             (smallest; reference)   (smallest; reference)
 ==========================  ======================  ======================
-tt                          62.1; 62.1, 64.3        58.8; 58.8, 63.2
+tt                          62.1; 62.1, 66.3        58.8; 58.8, 63.2
 ss                          59.3; 61.0, 63.5        57.9; 57.9, 60.6
 ff                          64.4; 64.4, 67.5        61.1; 61.1, 64.3
 ss, 85 C                    65.9; 65.9, 71.7        62.9; 62.9, 69.3
