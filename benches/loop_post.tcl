@@ -8,11 +8,7 @@ set wave [run_wave loop.txt]
 set frequencies [measure::scale $wave]
 
 proc pairs {wave part loop} {
-    set result {}
-    foreach real [measure::column $wave ${part}_re_$loop] imaginary [measure::column $wave ${part}_im_$loop] {
-        lappend result [list $real $imaginary]
-    }
-    return $result
+    measure::complex_column $wave ${part}_re_$loop ${part}_im_$loop
 }
 
 # reference, shift, VBP and VBN loop, in that order

@@ -27,11 +27,11 @@ if {[llength [lsearch -all -regexp $body {\maveloq_core_wire$}]] != 1} {
     error "benches/loop.sp no longer holds one core instance"
 }
 
-set log [simulate loop [join [list \
+simulate loop [join [list \
     "Aveloq bias loops on the schematic core with its wire estimates" \
     [common] \
     ".include \"$root/spice/aveloq_core_wire.spice\"" \
-    {*}$body] \n]]
+    {*}$body] \n]
 
 # ------------------------------------------------------------------ figures
 source [file join [file dirname [file normalize [info script]]] loop_post.tcl]

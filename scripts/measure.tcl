@@ -7,8 +7,8 @@ package provide aveloq_measure 1.0
 
 namespace eval ::measure {
     namespace export read_wave column scale crossings frequency duty phase \
-        phase_error full_swing_time settling_time return_ratio phase_margin \
-        worst print
+        phase_error full_swing_time settling_time complex_column return_ratio \
+        phase_margin worst print
 
     # Accept decimal numbers only, because a diverged run writes nan or inf.
     variable numberPattern {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -538,6 +538,15 @@ proc ::measure::Divide {a b} {
         Fail SIGNAL "division by zero in the loop gain"
     }
     return [list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]]
+}
+
+# Two columns of a wave, its real and imaginary parts, as one list of pairs
+proc ::measure::complex_column {wave real imaginary} {
+    set result {}
+    foreach re [column $wave $real] im [column $wave $imaginary] {
+        lappend result [list $re $im]
+    }
+    return $result
 }
 
 # Middlebrook's double injection at one break. The first run drives a series

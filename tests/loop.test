@@ -149,11 +149,7 @@ set folder [run_known]
 set wave [measure::read_wave [file join $folder loop.txt]]
 
 proc pairs {wave part loop} {
-    set result {}
-    foreach real [measure::column $wave ${part}_re_$loop] imaginary [measure::column $wave ${part}_im_$loop] {
-        lappend result [list $real $imaginary]
-    }
-    return $result
+    measure::complex_column $wave ${part}_re_$loop ${part}_im_$loop
 }
 
 # ------------------------------------------------------------------------------
@@ -203,6 +199,10 @@ test ratio-1.3 {a synthetic break: T = K Zy / (Zx + Zy) from Tv = K + Zx/Zy and 
     set expected [cdiv [cmul $k $zy] [cadd $zx $zy]]
     near [expr {[cabs [cadd $ratio [cneg $expected]]] / [cabs $expected]}] 0.0 1e-12
 } -result ok
+
+test ratio-1.4 {complex_column pairs the two columns row by row} -body {
+    lrange [measure::complex_column $wave ret_re_ref ret_im_ref] 0 0
+} -result [list [list [lindex [measure::column $wave ret_re_ref] 0] [lindex [measure::column $wave ret_im_ref] 0]]]
 
 test ratio-2.1 {unequal lists fail} -body {
     measure::return_ratio {{1 0} {1 0}} {{1 0}} {{1 0} {1 0}}
