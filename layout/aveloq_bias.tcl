@@ -89,8 +89,6 @@ draw::strip gate_switch_p_c p 420 150 VDD {CG4 VGR} {TB4} none
 # source beside. Every tail, the ISP diode and the shift sources copy ISP.
 foreach {amp ina inb out} {
     ref   NBS   VCTRL VGR
-    shift VCTRL DRS   ISN
-    load  VCTRL LRS   VGP
     tail  RNS   VCTRL VBN
 } {
     set tail TAIL_[string toupper $amp]
@@ -98,6 +96,22 @@ foreach {amp ina inb out} {
     draw::strip pair_$amp plvt 16000 350 VDD [list $da $tail $out] [list $ina $inb] none
     draw::strip tail_$amp p 8000 500 VDD [list VDD $tail] {ISP} none
     draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
+}
+
+# symmetric amplifiers
+foreach {amp ina inb out} {
+    shift VCTRL DRS   ISN
+    load  VCTRL LRS   VGP
+} {
+    set tail TAIL_[string toupper $amp]
+    set da DA_[string toupper $amp]
+    set db DB_[string toupper $amp]
+    set dc DC_[string toupper $amp]
+    draw::strip pair_$amp plvt 16000 350 VDD [list $da $tail $db] [list $ina $inb] none
+    draw::strip tail_$amp p 16000 500 VDD [list VDD $tail] {ISP} none
+    draw::strip mirror_a_$amp n 1000 500 VSS [list $out VSS $da VSS] [list $da $da $da] none
+    draw::strip mirror_b_$amp n 1000 500 VSS [list $dc VSS $db VSS $dc] [list $db $db $db $db] none
+    draw::strip mirror_p_$amp p 1000 500 VDD [list $out VDD $dc VDD] [list $dc $dc $dc] none
 }
 draw::strip isp_diode p 16000 500 VDD {VDD ISP} {ISP} none
 
@@ -163,13 +177,14 @@ draw::resistor shift 350 100000 {{LR GLR} {DR GDR} {RN GRN} {VDD GRH}}
 # ------------------------------------------------------------------ floorplan
 draw::row amp      600  tail_ref pair_ref tail_shift pair_shift amp_tap_a isp_diode \
                         amp_tap_b pair_load tail_load pair_tail tail_tail
-draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p
+draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p \
+                        mirror_p_shift mirror_p_load
 draw::row loads    1000 shift_source_a replica_diodes replica_tuning replica_cross \
                         replica_cell_diodes shift_source_b
 draw::row slices   0    replica_slices
-draw::row nmos     1000 startup_sense startup_follower startup_kick tail_mirror_ref tail_mirror_shift \
+draw::row nmos     1000 startup_sense startup_follower startup_kick tail_mirror_ref mirror_a_shift mirror_b_shift \
                         shift_sink_a replica_input follower_sink big_tap_a follower big_tap_b \
-                        replica_tail shift_sink_b vbp_driver amp_bias tail_mirror_load tail_mirror_tail \
+                        replica_tail shift_sink_b vbp_driver amp_bias mirror_a_load mirror_b_load tail_mirror_tail \
                         enable_n_a enable_n_b enable_n_c
 draw::row load     600  load_left load_centre load_right
 draw::row diode    600  diode_left diode_centre diode_right

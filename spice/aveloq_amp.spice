@@ -1,5 +1,5 @@
 * ==============================================================================
-* aveloq_amp.spice   Five-transistor loop amplifier with PMOS inputs
+* aveloq_amp.spice   Loop amplifiers with PMOS inputs
 * ==============================================================================
 * OUT rises with INA - INB. The inputs sit at VCTRL, from 0.42 to 1.18 V.
 
@@ -25,3 +25,54 @@ xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends aveloq_amp
+
+* ==============================================================================
+* Symmetric amplifier for the shift and VBP loops
+* ==============================================================================
+* OUT rises with INA - INB, as in aveloq_amp. The input currents return through
+* NMOS diodes and reach OUT through mirrors, so OUT can rise to within a
+* saturation voltage of VDD. ISN and VGP need up to 0.81 V at ff, 1.62 V and
+* 85 C with VTUNE = 1.2 V, where VCTRL is 0.42 V and the five-transistor
+* output stops near 0.7 V.
+
+.subckt aveloq_ota VDD VSS INA INB BIAS OUT
+
+xtail   TAIL  BIAS  VDD   VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.5
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+xina    DA    INA   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinb    DB    INB   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
++ ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Two units in each diode and one at OUT, so OUT carries half the difference
+* current of a tail twice as wide as aveloq_amp's. The loops then cross where
+* they did with aveloq_amp, while the DB and DC nodes carry twice the current
+* and keep their poles further out. With 1:1 mirrors on aveloq_amp's tail the
+* shift loop kept only 48 degrees on the extracted core (ss, VTUNE 1.2 V).
+* The ratio is built of equal units, since a 1/0.5 device beside a 2/0.5 one
+* gave 30 mV of offset.
+xmda1   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmda2   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoa    OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmdb1   DB    DB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdb2   DB    DB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmob1   DC    DB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmob2   DC    DB    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xmpc1   DC    DC    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpc2   DC    DC    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpo    OUT   DC    VDD   VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends aveloq_ota

@@ -354,12 +354,11 @@ xrs4_16 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 a
 * Loop amplifiers
 * ==============================================================================
 * shift loop: DR above VCTRL means the diode is too strong, so ISN falls
-xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
+xashift VDD VSS VCTRL DRS ISP ISN aveloq_ota
 * VBP loop: LR above VCTRL means the load is too strong, so less current
 * flows in the VBP diode and VBP rises
-xaload  VDD VSS VCTRL LRS ISP VGP aveloq_amp
-* 8/1, so VGP stays below 0.85 V at ss, VTUNE 1.2 V and code 31, where the
-* amplifier's output can rise only to VCTRL plus the input pair's |VT|, 1.0 V
+xaload  VDD VSS VCTRL LRS ISP VGP aveloq_ota
+* 8/1: VGP reaches 0.87 V at ss, VTUNE 1.2 V and code 31
 xmgp    VBP   VGP   VSS   VSS  sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * two fingers of the base tuning load: VBP sits where the ring needs it, and
 * the VBP node's pole stays above the VBP loop's crossover

@@ -2,10 +2,10 @@ Bias amplifiers' output range at low supply and high VTUNE
 ==========================================================
 
 **Seen.** At ff, 1.62 V and 85 C with VTUNE 1.2 V (VCTRL 0.42 V) the loop
-testbench gives no value at code 31, because the VBP loop's gain is -14 dB
-from 10 kHz up and never crosses unity (``signoff sim signoff/aveloq.toml loop
+testbench gave no value at code 31, because the VBP loop's gain was -14 dB
+from 10 kHz up and never crossed unity (``signoff sim signoff/aveloq.toml loop
 --corner ff --at vdd=1.62``, and ``loop_schematic`` likewise, commit
-e325d29). The operating point there shows the loops out of regulation. The
+e325d29). The operating point there showed the loops out of regulation. The
 errors of the replica nodes against VCTRL are listed below, from an
 operating point of the schematic macro with the testbench fixture (loop
 filter, kit drivers and loads) in ngspice, commit e325d29.
@@ -23,17 +23,75 @@ At tt, code 31 and VTUNE 1.0 V the same errors stay within 9 mV.
 output only to about its tail node less the input device's saturation
 voltage, and the tail node sits one VSG above VCTRL. On fast, hot silicon
 that VSG is 0.35 to 0.39 V, so with VCTRL at 0.42 V the outputs stop near
-0.7 V, while VBN needs 0.74 to 0.79 V, VGP 0.69 to 0.73 V and ISN 0.61 to
-0.65 V there. The shift and VBN amplifiers' input devices run with 50 to 75
-mV across them. The low-threshold pair was chosen for the other end of the
+0.7 V, while VBN needs up to 0.81 V, VGP 0.81 V and ISN 0.64 V there. The
+amplifier's own diode node sits at 0.70 V as well, so both input devices
+have 0.02 to 0.16 V across them. A DC sweep of the amplifier alone, biased
+as in the macro at that corner, gives a gain of 0.7 to 0.8 for outputs from
+0.64 to 0.78 V. The low-threshold pair was chosen for the other end of the
 range: at ss, 0 C, 1.62 V and VTUNE 0.8 V the tail device has only 0.34 V
 left to VDD.
 
-**Fix.** Not made. A trial with the input pair 0.5 um long (from 0.35 um)
-raised its VSG by 55 to 110 mV and cut the errors at code 0 to 15 mV, but at
-code 31 they stayed at -44 mV (LR) and +55 mV (RN), and the tail device's
-room at ss, 0 C, 1.62 V and VTUNE 0.8 V fell to 0.24 V. A wider VBP driver
-(up to 32/1) moved VGP down by 60 mV and did not bring LR to VCTRL, since the
-shift and VBN loops stay out of regulation. A fix needs more output range
-for the amplifiers or lower gate voltages on the devices that they drive,
-the ring's tails among them.
+**Fix (shift and VBP loops).** These two loops now use a symmetric amplifier
+(``aveloq_ota``). The pair's currents return through NMOS diodes and reach
+the output through an NMOS mirror and an NMOS-PMOS pair of mirrors, so the
+output can rise to within a saturation voltage of VDD. The output carries
+half of the difference current of a tail twice as wide, built of equal
+1/0.5 units, so the loops cross near their old frequencies. The reference
+loop and the VBN loop keep the five-transistor amplifier.
+
+Three sizings were tried on the way, all at ss, VTUNE 1.2 V and code 31. The
+shift loop kept only 47.9 degrees on the extracted core with 1:1 mirrors
+(4/0.5 NMOS, 2/0.5 PMOS) and 52.1 degrees with 2/0.35 mirrors, because the
+DB and DC nodes add two poles to one of the two signal paths. A 1/2 ratio of a 1/0.5 device
+beside a 2/0.5 one gave 30 mV of offset from the kit's width dependence. A
+1/2 ratio of equal units on the old tail gave 76.9 degrees, but the bias
+start-up at ss took 1170.8 ns against 1000, since ISN slewed at half the
+current.
+
+With the fix, the errors at ff, 1.62 V, 85 C and VTUNE 1.2 V are as follows
+(the same operating point on the schematic with its wire estimates, commit
+of this note).
+
+======  ========  ========  ========  ========
+Code    NB, mV    DR, mV    LR, mV    RN, mV
+======  ========  ========  ========  ========
+0       -3.8      +0.1      -4.1      +47.1
+31      -3.8      -1.7      -7.8      +137.9
+======  ========  ========  ========  ========
+
+The loop testbench at that corner now gives at least 70.8 degrees on the
+extracted core and 68.0 on the schematic (``signoff sim`` as above, at codes
+0 and 31 and VTUNE 0.8 and 1.2 V), and at ss, where the shift loop is the
+tightest, 60.6 degrees extracted and 57.8 on the schematic. Bias start-up at
+ss takes 689.6 ns (615.2 ns before). The start-up of the outputs at ss and
+VTUNE 0.8 V grew from 1051.5 to 1144.6 ns at code 0 and from 1015.5 to
+1117.0 ns at code 31, and at code 16 and VTUNE 1.0 V from 810.9 to 888.1 ns
+(macro testbench, ``--samples 0``).
+
+**Not fixed (VBN loop).** The specification names a five-transistor
+amplifier for the tail gates, so the VBN loop keeps one, and its replica
+half-cell sits 47.1 mV (code 0) and 137.9 mV (code 31) above VCTRL at this
+corner. The attempts below were run as operating points at ff, 1.62 V,
+85 C, VTUNE 1.2 V (RN error at codes 0 and 31). All but the first had
+symmetric amplifiers with 1:1 mirrors in the shift and VBP loops.
+
+=====================================================  ==================
+Change                                                 RN, mV
+=====================================================  ==================
+input pair 16/0.5, five-transistor amplifiers in all   +14.5, +55.1
+four loops (commit e325d29)
+input pair 2/0.35                                      +29.4, +96.5
+ring and replica tails 17/0.6 in place of 10/1         -27.8, +41.2
+tails 17/0.6 and input pair 2/0.35                     -13.5, +23.6
+tails 40/0.5                                           -116.5, -49.2
+low-threshold tails, 10/1                              -70.1, +34.2
+low-threshold tails, 17/0.6                            -202.6, -100.4
+=====================================================  ==================
+
+Stronger tails lower VBN, but the error changes sign rather than shrinking,
+because the amplifier's gain stays between 1 and 6 at every output there:
+its diode node (0.70 V) and its output both sit within 0.16 V of its tail
+node. A five-transistor amplifier on VCTRL cannot hold RN within a few mV at
+this corner without a larger tail node voltage, which the slow, cold end
+does not leave. The tail changes would also move the ring's node loads and
+its frequency centre, so none was kept.
