@@ -353,10 +353,19 @@ and in the cost of the runs are listed in the following table.
      - An inductor break unloaded NB, so the reference loop read 56.9, not
        42.5 degrees (tt, code 0, VTUNE 1.2 V)
      - Double injection; 12 um MIM across the divider's upper resistor
-     - Built; open at ff, 1.62 V, 85 C
+     - Built; at ff, 1.62 V, 85 C met after case 28
    * - 27
      - At tt, mismatch samples at code 16 spanned 205 to 471 MHz, past codes 0
        and 31; the ring stops at ss, R and C low, 1.62 V, 0 C, code 31,
        VTUNE 1.2 V
      - Written as failing
      - Open
+   * - 28
+     - At ff, 1.62 V, 85 C and VTUNE 1.2 V the five-transistor amplifiers
+       stopped near 0.7 V, so the shift, VBP and VBN loops left regulation
+       and the VBP loop had no crossover at code 31
+     - Symmetric amplifiers in the shift and VBP loops; the VBN loop keeps
+       the specification's five-transistor amplifier (failure note on the
+       bias amplifiers' output range)
+     - Built for the shift and VBP loops; open for the VBN loop (pending
+       row amplifier_range)

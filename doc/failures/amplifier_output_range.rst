@@ -50,7 +50,7 @@ current.
 
 With the fix, the errors at ff, 1.62 V, 85 C and VTUNE 1.2 V are as follows
 (the same operating point on the schematic with its wire estimates, commit
-of this note).
+8ad078d).
 
 ======  ========  ========  ========  ========
 Code    NB, mV    DR, mV    LR, mV    RN, mV
