@@ -61,12 +61,12 @@ Code    NB, mV    DR, mV    LR, mV    RN, mV
 
 The loop testbench at that corner now gives at least 70.8 degrees on the
 extracted core and 68.0 on the schematic (``signoff sim`` as above, at codes
-0 and 31 and VTUNE 0.8 and 1.2 V), and at ss 60.6 degrees extracted and
-57.8 on the schematic, where the shift loop keeps 62.0 and 65.1. Bias start-up at
-ss takes 689.6 ns (615.2 ns before). The start-up of the outputs at ss and
-VTUNE 0.8 V grew from 1051.5 to 1144.6 ns at code 0 and from 1015.5 to
-1117.0 ns at code 31, and at code 16 and VTUNE 1.0 V from 810.9 to 888.1 ns
-(macro testbench, ``--samples 0``).
+0 and 31 and VTUNE 0.8 and 1.2 V). At ss it gives 60.6 degrees extracted
+and 57.8 on the schematic, and the shift loop keeps 62.0 and 65.1 there.
+Bias start-up at ss takes 689.6 ns (615.2 ns before). The start-up of the
+outputs at ss and VTUNE 0.8 V grew from 1051.5 to 1144.6 ns at code 0 and
+from 1015.5 to 1117.0 ns at code 31, and at code 16 and VTUNE 1.0 V from
+810.9 to 888.1 ns (macro testbench, ``--samples 0``).
 
 **Not fixed (VBN loop).** The specification names a five-transistor
 amplifier for the tail gates, so the VBN loop keeps one, and its replica
