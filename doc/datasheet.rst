@@ -71,11 +71,11 @@ frequency trim (sections 2 and 3).
 ------------------
 
 ``aveloq_bias`` holds four loops, each with an amplifier on low-threshold
-PMOS inputs. The reference and VBN loops use five-transistor amplifiers. The
-shift and VBP loops use symmetric amplifiers, whose outputs reach within a
-saturation voltage of VDD, because ISN and VGP must rise to 0.81 V with
-VCTRL at 0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The reference loop holds VCTRL on a divider node
-and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm res_high_po, with V_OFF,
+PMOS inputs. The reference, shift and VBN loops use five-transistor
+amplifiers. The VBP loop uses a symmetric amplifier, whose output reaches
+within a saturation voltage of VDD, because VGP must rise to 0.81 V with
+VCTRL at 0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The reference loop holds
+VCTRL on a divider node and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm res_high_po, with V_OFF,
 about 0.35 V, a fixed share of an NMOS gate voltage, so it does not follow
 VDD. A 12 um MIM capacitor across the divider's upper resistor carries the
 reference swing to the divider node past the loop's crossover, which the
@@ -175,8 +175,8 @@ partial swing, and the open rows in ``signoff/pending``.
 At ss with R and C low, 1.62 V and 0 C, the ring stops at code 31 and
 VTUNE = 1.2 V.
 
-At ff, 1.62 V and 85 C with VTUNE = 1.2 V the VBN loop's five-transistor
-amplifier runs out of output range and gain. The replica half-cell's low
-level then sits 47 mV (code 0) to 138 mV (code 31) above VCTRL, so the ring
-swings less than VTUNE there (failure note on the bias amplifiers' output
-range). The other three loops hold their replica nodes within 8 mV.
+At ff, 1.62 V and 85 C with VTUNE = 1.2 V the five-transistor amplifiers
+of the shift and VBN loops run out of output range and gain. The diode
+replica then sits 53 mV (code 0) and 39 mV (code 31) above VCTRL, and the
+replica half-cell's low level 48 mV and 136 mV, so the ring swings less than
+VTUNE there (failure note on the bias amplifiers' output range).

@@ -364,8 +364,9 @@ and in the cost of the runs are listed in the following table.
      - At ff, 1.62 V, 85 C and VTUNE 1.2 V the five-transistor amplifiers
        stopped near 0.7 V, so the shift, VBP and VBN loops left regulation
        and the VBP loop had no crossover at code 31
-     - Symmetric amplifiers in the shift and VBP loops; the VBN loop keeps
-       the specification's five-transistor amplifier (failure note on the
-       bias amplifiers' output range)
-     - Built for the shift and VBP loops; open for the VBN loop (pending
+     - A symmetric amplifier in the VBP loop. In the shift loop it pushed
+       the frequency by -5.6 % at tt, so that loop keeps its five-transistor
+       amplifier, as does the VBN loop, for which the specification names
+       one (failure note on the bias amplifiers' output range)
+     - Built for the VBP loop; open for the shift and VBN loops (pending
        row amplifier_range)

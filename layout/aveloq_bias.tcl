@@ -89,6 +89,7 @@ draw::strip gate_switch_p_c p 420 150 VDD {CG4 VGR} {TB4} none
 # source beside. Every tail, the ISP diode and the shift sources copy ISP.
 foreach {amp ina inb out} {
     ref   NBS   VCTRL VGR
+    shift VCTRL DRS   ISN
     tail  RNS   VCTRL VBN
 } {
     set tail TAIL_[string toupper $amp]
@@ -100,7 +101,6 @@ foreach {amp ina inb out} {
 
 # symmetric amplifiers
 foreach {amp ina inb out} {
-    shift VCTRL DRS   ISN
     load  VCTRL LRS   VGP
 } {
     set tail TAIL_[string toupper $amp]
@@ -178,11 +178,11 @@ draw::resistor shift 350 100000 {{LR GLR} {DR GDR} {RN GRN} {VDD GRH}}
 draw::row amp      600  tail_ref pair_ref tail_shift pair_shift amp_tap_a isp_diode \
                         amp_tap_b pair_load tail_load pair_tail tail_tail
 draw::row pmisc    1000 startup_pullup gate_switch_p_a gate_switch_p_b gate_switch_p_c enable_p \
-                        mirror_p_shift mirror_p_load
+                        mirror_p_load
 draw::row loads    1000 shift_source_a replica_diodes replica_tuning replica_cross \
                         replica_cell_diodes shift_source_b
 draw::row slices   0    replica_slices
-draw::row nmos     1000 startup_sense startup_follower startup_kick tail_mirror_ref mirror_a_shift mirror_b_shift \
+draw::row nmos     1000 startup_sense startup_follower startup_kick tail_mirror_ref tail_mirror_shift \
                         shift_sink_a replica_input follower_sink big_tap_a follower big_tap_b \
                         replica_tail shift_sink_b vbp_driver amp_bias mirror_a_load mirror_b_load tail_mirror_tail \
                         enable_n_a enable_n_b enable_n_c

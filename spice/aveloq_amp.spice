@@ -27,13 +27,14 @@ xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 .ends aveloq_amp
 
 * ==============================================================================
-* Symmetric amplifier for the shift and VBP loops
+* Symmetric amplifier for the VBP loop
 * ==============================================================================
 * OUT rises with INA - INB, as in aveloq_amp. The input currents return through
 * NMOS diodes and reach OUT through mirrors, so OUT can rise to within a
-* saturation voltage of VDD. ISN and VGP need up to 0.81 V at ff, 1.62 V and
-* 85 C with VTUNE = 1.2 V, where VCTRL is 0.42 V and the five-transistor
-* output stops near 0.7 V.
+* saturation voltage of VDD. VGP needs up to 0.81 V at ff, 1.62 V and 85 C
+* with VTUNE = 1.2 V, where VCTRL is 0.42 V and the five-transistor output
+* stops near 0.7 V. The shift loop keeps aveloq_amp: on this amplifier it
+* pushed the frequency by -5.6 % from 1.62 to 1.98 V at tt.
 
 .subckt aveloq_ota VDD VSS INA INB BIAS OUT
 
@@ -46,12 +47,10 @@ xinb    DB    INB   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 + ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Two units in each diode and one at OUT, so OUT carries half the difference
-* current of a tail twice as wide as aveloq_amp's. The loops then cross where
-* they did with aveloq_amp, while the DB and DC nodes carry twice the current
-* and keep their poles further out. With 1:1 mirrors on aveloq_amp's tail the
-* shift loop kept only 48 degrees on the extracted core (ss, VTUNE 1.2 V).
-* The ratio is built of equal units, since a 1/0.5 device beside a 2/0.5 one
-* gave 30 mV of offset.
+* current of a tail twice as wide as aveloq_amp's. The loop then crosses
+* where it did with aveloq_amp, while the DB and DC nodes carry twice the
+* current and keep their poles further out. The ratio is built of equal
+* units, since a 1/0.5 device beside a 2/0.5 one gave 30 mV of offset.
 xmda1   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmda2   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5

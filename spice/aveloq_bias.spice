@@ -354,7 +354,7 @@ xrs4_16 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 a
 * Loop amplifiers
 * ==============================================================================
 * shift loop: DR above VCTRL means the diode is too strong, so ISN falls
-xashift VDD VSS VCTRL DRS ISP ISN aveloq_ota
+xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
 * VBP loop: LR above VCTRL means the load is too strong, so less current
 * flows in the VBP diode and VBP rises
 xaload  VDD VSS VCTRL LRS ISP VGP aveloq_ota

@@ -10,8 +10,8 @@
 *
 * Every value is the total wiring capacitance of its net in signoff's
 * extraction (capacitance only) of the drawing of commit e325d29, except the
-* symmetric amplifiers' mirror nodes (da, db, dc of xashift and xaload), which
-* come from make pex on their first drawing. Coupling to
+* symmetric amplifier's mirror nodes (da, db, dc of xaload), which come from
+* make pex on its first drawing. Coupling to
 * the supplies and to nets that hold still is lumped to VSS. A ring node's
 * coupling to its complement and to its own cell's shifted gates is kept as
 * coupling, because those nets swing against it or with it, and is left out
@@ -84,13 +84,11 @@ cwbcg4    xcore.xbias.cg4          VSS   80.2f
 cwreftail xcore.xbias.xaref.tail   VSS    5.3f
 cwrefda   xcore.xbias.xaref.da     VSS   32.1f
 cwshtail  xcore.xbias.xashift.tail VSS    5.5f
-cwshda    xcore.xbias.xashift.da   VSS   35.8f
-cwshdb    xcore.xbias.xashift.db   VSS   34.8f
-cwshdc    xcore.xbias.xashift.dc   VSS   31.3f
+cwshda    xcore.xbias.xashift.da   VSS   32.2f
 cwldtail  xcore.xbias.xaload.tail  VSS    5.8f
-cwldda    xcore.xbias.xaload.da    VSS   32.4f
-cwlddb    xcore.xbias.xaload.db    VSS   34.3f
-cwlddc    xcore.xbias.xaload.dc    VSS   24.0f
+cwldda    xcore.xbias.xaload.da    VSS   32.7f
+cwlddb    xcore.xbias.xaload.db    VSS   31.1f
+cwlddc    xcore.xbias.xaload.dc    VSS   23.7f
 cwtltail  xcore.xbias.xatail.tail  VSS    5.1f
 cwtlda    xcore.xbias.xatail.da    VSS   26.6f
 

@@ -31,47 +31,54 @@ as in the macro at that corner, gives a gain of 0.7 to 0.8 for outputs from
 range: at ss, 0 C, 1.62 V and VTUNE 0.8 V the tail device has only 0.34 V
 left to VDD.
 
-**Fix (shift and VBP loops).** These two loops now use a symmetric amplifier
+**Fix (VBP loop).** The VBP loop now uses a symmetric amplifier
 (``aveloq_ota``). The pair's currents return through NMOS diodes and reach
 the output through an NMOS mirror and an NMOS-PMOS pair of mirrors, so the
 output can rise to within a saturation voltage of VDD. The output carries
 half of the difference current of a tail twice as wide, built of equal
-1/0.5 units, so the loops cross near their old frequencies. The reference
-loop and the VBN loop keep the five-transistor amplifier.
+1/0.5 units, so the loop crosses near its old frequency. The reference,
+shift and VBN loops keep the five-transistor amplifier.
 
-Three sizings were tried on the way, all at ss, VTUNE 1.2 V and code 31. The
-shift loop kept only 47.9 degrees on the extracted core with 1:1 mirrors
-(4/0.5 NMOS, 2/0.5 PMOS) and 52.1 degrees with 2/0.35 mirrors, because the
-DB and DC nodes add two poles to one of the two signal paths. A 1/2 ratio of a 1/0.5 device
-beside a 2/0.5 one gave 30 mV of offset from the kit's width dependence. A
-1/2 ratio of equal units on the old tail gave 76.9 degrees, but the bias
-start-up at ss took 1170.8 ns against 1000, since ISN slewed at half the
-current.
+The symmetric amplifier was first put in the shift loop as well. Three
+sizings were tried there, all at ss, VTUNE 1.2 V and code 31. The shift loop
+kept only 47.9 degrees on the extracted core with 1:1 mirrors (4/0.5 NMOS,
+2/0.5 PMOS) and 52.1 degrees with 2/0.35 mirrors, because the DB and DC
+nodes add two poles to one of the two signal paths. A 1/2 ratio of a 1/0.5
+device beside a 2/0.5 one gave 30 mV of offset from the kit's width
+dependence. A 1/2 ratio of equal units on the old tail gave 76.9 degrees,
+but the bias start-up at ss took 1170.8 ns against 1000, since ISN slewed at
+half the current. The ratio of equal units on a tail twice as wide met every
+margin (at least 60.6 degrees extracted and 57.8 on the schematic at tt, ss
+and ff, and 70.8 and 68.0 at ff, 1.62 V, 85 C), but in the CI run of commit
+e489c42 supply pushing on the extracted core went from -1.50, -2.21 and
++0.45 % to -4.44 % at tt and -4.39 % at ff, and at ss the frequency did not
+settle within the testbench's 200 ns. With the symmetric amplifier in the
+shift loop alone the pushing at tt was -5.6 %, and in the VBP loop alone
+-0.20, -0.35 and -0.10 % at tt, ss and ff (``signoff sim
+signoff/aveloq.toml pushing``). Mirrors of 1 and 2 um length moved the
+figure at ff by less than 0.2 points, so the cause is not the mirrors'
+output conductance, and it was not found. The shift loop therefore keeps
+its five-transistor amplifier.
 
 With the fix, the errors at ff, 1.62 V, 85 C and VTUNE 1.2 V are as follows
-(the same operating point on the schematic with its wire estimates, commit
-8ad078d).
+(the same operating point on the schematic with its wire estimates).
 
 ======  ========  ========  ========  ========
 Code    NB, mV    DR, mV    LR, mV    RN, mV
 ======  ========  ========  ========  ========
-0       -3.8      +0.1      -4.1      +47.1
-31      -3.8      -1.7      -7.8      +137.9
+0       -3.8      +52.8     -2.8      +47.5
+31      -3.8      +38.8     -6.9      +135.7
 ======  ========  ========  ========  ========
 
-The loop testbench at that corner now gives at least 70.8 degrees on the
-extracted core and 68.0 on the schematic (``signoff sim`` as above, at codes
-0 and 31 and VTUNE 0.8 and 1.2 V). At ss it gives 60.6 degrees extracted
-and 57.8 on the schematic, and the shift loop keeps 62.0 and 65.1 there.
-Bias start-up at ss takes 689.6 ns (615.2 ns before). The start-up of the
-outputs at ss and VTUNE 0.8 V grew from 1051.5 to 1144.6 ns at code 0 and
-from 1015.5 to 1117.0 ns at code 31, and at code 16 and VTUNE 1.0 V from
-810.9 to 888.1 ns (macro testbench, ``--samples 0``).
+The loop testbench at that corner now gives at least 71.1 degrees on the
+extracted core (``signoff sim`` as above, at codes 0 and 31 and VTUNE 0.8
+and 1.2 V).
 
-**Not fixed (VBN loop).** The specification names a five-transistor
-amplifier for the tail gates, so the VBN loop keeps one, and its replica
-half-cell sits 47.1 mV (code 0) and 137.9 mV (code 31) above VCTRL at this
-corner. The attempts below were run as operating points at ff, 1.62 V,
+**Not fixed (shift and VBN loops).** The shift loop's diode replica stays
+52.8 mV (code 0) and 38.8 mV (code 31) above VCTRL at this corner, for the
+reason above. The specification names a five-transistor amplifier for the
+tail gates, so the VBN loop keeps one, and its replica half-cell sits
+47.5 mV (code 0) and 135.7 mV (code 31) above VCTRL. The attempts below were run as operating points at ff, 1.62 V,
 85 C, VTUNE 1.2 V (RN error at codes 0 and 31). All but the first had
 symmetric amplifiers with 1:1 mirrors in the shift and VBP loops.
 
