@@ -47,9 +47,8 @@ ff, 1.62 V, 85 C            no value; 77.7, 80.2    no value; 75.0, 77.2
 At ff, 1.62 V and 85 C the VBP loop at code 31 and VTUNE 1.2 V had a loop
 gain of -14 dB and no unity crossing, because the bias amplifiers ran out of
 output range there. That fault has its own note (bias amplifiers' output
-range). With its fix (commit 8ad078d) the smallest margin there is 70.8
-degrees on the extracted core and 68.0 on the schematic, at ss at 85 C 65.8
-and 62.9, and at ff, 1.98 V and 0 C 61.2 and 57.8, each the reference loop's.
+range). With its fix (commit 7e80d90) the smallest margin there is 71.1
+degrees on the extracted core, the reference loop's.
 
 Start-up gets slightly faster. At ss the macro testbench gives 1051.5 ns
 against 1074.3 ns at code 0 and VTUNE 0.8 V, 1015.5 against 1039.9 ns at
