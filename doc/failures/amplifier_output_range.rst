@@ -76,11 +76,12 @@ and 1.2 V).
 
 **Not fixed (shift and VBN loops).** The shift loop's diode replica stays
 52.8 mV (code 0) and 38.8 mV (code 31) above VCTRL at this corner, for the
-reason above. The specification names a five-transistor amplifier for the
-tail gates, so the VBN loop keeps one, and its replica half-cell sits
-47.5 mV (code 0) and 135.7 mV (code 31) above VCTRL. The attempts below were run as operating points at ff, 1.62 V,
-85 C, VTUNE 1.2 V (RN error at codes 0 and 31). All but the first had
-symmetric amplifiers with 1:1 mirrors in the shift and VBP loops.
+cause given above. The specification names a five-transistor amplifier for
+the tail gates, so the VBN loop keeps one, and its replica half-cell sits
+47.5 mV (code 0) and 135.7 mV (code 31) above VCTRL. The attempts for the
+VBN loop below were run as operating points at ff, 1.62 V, 85 C, VTUNE
+1.2 V (RN error at codes 0 and 31). All but the first had symmetric
+amplifiers with 1:1 mirrors in the shift and VBP loops.
 
 =====================================================  ==================
 Change                                                 RN, mV
