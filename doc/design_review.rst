@@ -350,23 +350,15 @@ and in the cost of the runs are listed in the following table.
        on the re-centred core)
      - Open (pending row aveloq:spec:startup_tuning)
    * - 26
-     - An inductor break unloaded NB, so the reference loop read 56.9, not
-       42.5 degrees (tt, code 0, VTUNE 1.2 V)
-     - Double injection; 12 um MIM across the divider's upper resistor
-     - Built; at ff, 1.62 V, 85 C met after case 28
+     - Inductor break unloaded NB: the reference loop read 56.9, not 42.5
+       degrees
+     - Double injection; MIM across the upper divider resistor; symmetric
+       VBP amplifier
+     - Built; shift and VBN loops unregulated at ff, 1.62 V, 85 C
+       (amplifier_range)
    * - 27
      - At tt, mismatch samples at code 16 spanned 205 to 471 MHz, past codes 0
        and 31; the ring stops at ss, R and C low, 1.62 V, 0 C, code 31,
        VTUNE 1.2 V
      - Written as failing
      - Open
-   * - 28
-     - At ff, 1.62 V, 85 C and VTUNE 1.2 V the five-transistor amplifiers
-       stopped near 0.7 V, so the shift, VBP and VBN loops left regulation
-       and the VBP loop had no crossover at code 31
-     - A symmetric amplifier in the VBP loop. In the shift loop it pushed
-       the frequency by -5.6 % at tt, so that loop keeps its five-transistor
-       amplifier, as does the VBN loop, for which the specification names
-       one (failure note on the bias amplifiers' output range)
-     - Built for the VBP loop; open for the shift and VBN loops (pending
-       row amplifier_range)

@@ -33,8 +33,7 @@ xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 * NMOS diodes and reach OUT through mirrors, so OUT can rise to within a
 * saturation voltage of VDD. VGP needs up to 0.81 V at ff, 1.62 V and 85 C
 * with VTUNE = 1.2 V, where VCTRL is 0.42 V and the five-transistor output
-* stops near 0.7 V. The shift loop keeps aveloq_amp: on this amplifier it
-* pushed the frequency by -5.6 % from 1.62 to 1.98 V at tt.
+* stops near 0.7 V.
 
 .subckt aveloq_ota VDD VSS INA INB BIAS OUT
 
@@ -50,7 +49,8 @@ xinb    DB    INB   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35
 * current of a tail twice as wide as aveloq_amp's. The loop then crosses
 * where it did with aveloq_amp, while the DB and DC nodes carry twice the
 * current and keep their poles further out. The ratio is built of equal
-* units, since a 1/0.5 device beside a 2/0.5 one gave 30 mV of offset.
+* units, because the kit's width dependence would offset a 1/0.5 device
+* against a 2/0.5 one by tens of mV.
 xmda1   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmda2   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5
