@@ -75,11 +75,12 @@ PMOS inputs. The reference, shift and VBN loops use five-transistor
 amplifiers. The VBP loop uses a symmetric amplifier, whose output reaches
 within a saturation voltage of VDD, because VGP must rise to 0.81 V with
 VCTRL at 0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The reference loop holds
-VCTRL on a divider node and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm res_high_po, with V_OFF,
-about 0.35 V, a fixed share of an NMOS gate voltage, so it does not follow
-VDD. A 12 um MIM capacitor across the divider's upper resistor carries the
-reference swing to the divider node past the loop's crossover, which the
-divider's own pole would otherwise delay. Arrays of 36 + code units copy I1 into a load replica and, at 0.55 of
+VCTRL on a divider node and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm
+res_high_po, with V_OFF, about 0.35 V, a fixed share of an NMOS gate
+voltage, so it does not follow VDD. A 12 um MIM capacitor across the
+divider's upper resistor carries the reference swing to the divider node
+past the loop's crossover, which the divider's own pole would otherwise
+delay. Arrays of 36 + code units copy I1 into a load replica and, at 0.55 of
 that, into a diode replica. The VBP loop holds the load replica at VCTRL,
 the shift loop the diode replica (through ISN, the current that sets the
 gate shift), and the VBN loop the low level of a replica half-cell. A

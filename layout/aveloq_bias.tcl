@@ -99,20 +99,13 @@ foreach {amp ina inb out} {
     draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
 }
 
-# symmetric amplifiers
-foreach {amp ina inb out} {
-    load  VCTRL LRS   VGP
-} {
-    set tail TAIL_[string toupper $amp]
-    set da DA_[string toupper $amp]
-    set db DB_[string toupper $amp]
-    set dc DC_[string toupper $amp]
-    draw::strip pair_$amp plvt 16000 350 VDD [list $da $tail $db] [list $ina $inb] none
-    draw::strip tail_$amp p 16000 500 VDD [list VDD $tail] {ISP} none
-    draw::strip mirror_a_$amp n 1000 500 VSS [list $out VSS $da VSS] [list $da $da $da] none
-    draw::strip mirror_b_$amp n 1000 500 VSS [list $dc VSS $db VSS $dc] [list $db $db $db $db] none
-    draw::strip mirror_p_$amp p 1000 500 VDD [list $out VDD $dc VDD] [list $dc $dc $dc] none
-}
+# symmetric amplifier of the VBP loop
+draw::strip pair_load plvt 16000 350 VDD {DA_LOAD TAIL_LOAD DB_LOAD} {VCTRL LRS} none
+draw::strip tail_load p 16000 500 VDD {VDD TAIL_LOAD} {ISP} none
+draw::strip mirror_a_load n 1000 500 VSS {VGP VSS DA_LOAD VSS} {DA_LOAD DA_LOAD DA_LOAD} none
+draw::strip mirror_b_load n 1000 500 VSS {DC_LOAD VSS DB_LOAD VSS DC_LOAD} \
+    {DB_LOAD DB_LOAD DB_LOAD DB_LOAD} none
+draw::strip mirror_p_load p 1000 500 VDD {VGP VDD DC_LOAD VDD} {DC_LOAD DC_LOAD DC_LOAD} none
 draw::strip isp_diode p 16000 500 VDD {VDD ISP} {ISP} none
 
 # well taps within the row, whose middle lies too far from the ring for latch-up
