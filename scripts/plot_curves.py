@@ -52,7 +52,7 @@ for corner in ("tt", "ss", "ff"):
 ax.axhspan(399, 408, color="0.85", label="399 to 408 MHz")
 ax.set_xlabel("VTUNE (V)")
 ax.set_ylabel("frequency (MHz)")
-ax.set_title("Frequency at the trimmed code (schematic)")
+ax.set_title("Frequency at the trimmed code (extracted core)")
 ax.legend(fontsize=8)
 fig.tight_layout()
 fig.savefig(out / "tuning.png")
