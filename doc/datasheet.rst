@@ -151,12 +151,16 @@ tests run with ``make test``.
 =========
 
 The two plots below are generated files. ``scripts/plot_curves.py`` made
-them from the sign-off run of commit b744ecc, whose figures are the README's
-results table. Both come from schematics.
+them from the sign-off run of commit 7ea0b91, whose figures are the README's
+results table. The start-up plot comes from the macro testbench on the
+schematic with its wire estimates, and the tuning plot from the trim
+testbench on the extracted core.
 
 .. figure:: start_up_tt.png
 
-   I and Q after EN rises, tt, code 16, VTUNE = 1.0 V.
+   I and Q after EN rises, tt, code 16, VTUNE = 1.0 V. The pulse on I near
+   180 ns comes while the bias generator starts (failure note on the pulse
+   on I before the ring starts).
 
 .. figure:: tuning.png
 
