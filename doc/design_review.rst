@@ -362,3 +362,10 @@ and in the cost of the runs are listed in the following table.
        VTUNE 1.2 V
      - Written as failing
      - Open
+   * - 28
+     - I pulses high once while the bias generator starts: the buffers
+       follow EN while the tails, on before the loads, pull I down to IB,
+       which REL holds low
+     - Datasheet start-up plot; no row (failure note on the pulse on I
+       before the ring starts)
+     - Open
