@@ -49,7 +49,7 @@ The trim logic's ports are listed in the trim logic description
 --------------
 
 Each cell (``aveloq_cell``) has an NMOS input pair (four 4.5/0.72 fingers a
-side) on an NMOS tail (four 10/1 fingers) driven by VBN. Each side carries a
+side) on an NMOS tail (eight 10/1 fingers) driven by VBN. Each side carries a
 diode PMOS (four 0.65/0.15 fingers) and a cross-coupled PMOS (four 5.67/0.15
 fingers), both on gates shifted below the output by a 100 kohm res_high_po
 and a loop-set current (``aveloq_shift``), a base tuning load (four
@@ -72,9 +72,13 @@ frequency trim (sections 2 and 3).
 
 ``aveloq_bias`` holds four loops, each with an amplifier on low-threshold
 PMOS inputs. The reference, shift and VBN loops use five-transistor
-amplifiers. The VBP loop uses a symmetric amplifier, whose output reaches
-within a saturation voltage of VDD, because VGP must rise to 0.81 V with
-VCTRL at 0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The reference loop holds
+amplifiers. Those of the shift and VBN loops have 8/0.7 input pairs, whose
+higher threshold lifts their tail node by 0.17 V over the reference
+amplifier's 16/0.35 pair, so both input devices stay saturated with VCTRL at
+0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The shift amplifier's mirror copies
+a shift sink, so its diode node follows ISN and the loop's offset does not
+move with VDD. The VBP loop uses a symmetric amplifier, whose output reaches
+within a saturation voltage of VDD, because VGP must rise to 0.81 V there. The reference loop holds
 VCTRL on a divider node and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm
 res_high_po, with V_OFF, about 0.35 V, a fixed share of an NMOS gate
 voltage, so it does not follow VDD. A 12 um MIM capacitor across the
@@ -180,8 +184,11 @@ partial swing, and the open rows in ``signoff/pending``.
 At ss with R and C low, 1.62 V and 0 C, the ring stops at code 31 and
 VTUNE = 1.2 V.
 
-At ff, 1.62 V and 85 C with VTUNE = 1.2 V the five-transistor amplifiers
-of the shift and VBN loops run out of output range and gain. The diode
-replica then sits 53 mV (code 0) and 39 mV (code 31) above VCTRL, and the
-replica half-cell's low level 48 mV and 136 mV, so the ring swings less than
-VTUNE there (failure note on the bias amplifiers' output range).
+The trim range sits high. On the schematic with its wire estimates, code
+16 gives 442.5 MHz at tt and VTUNE = 1.0 V, and code 0 gives 385.5 MHz at
+ff, 1.98 V, 85 C and 385.8 MHz at ff, 1.62 V, 85 C, so the fast corners
+trim within the first codes and keep little of the range below them. At
+ff, 1.62 V and 85 C the frequency rises 6 to 9 % from VTUNE 1.0 to 1.2 V,
+against 14 to 20 % from 0.8 to 1.0 V (study runs in the failure note on the
+tuning range at ff, 1.62 V and 85 C). The trimmed figures on the extracted
+core are in the README's results table.

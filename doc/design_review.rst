@@ -354,8 +354,7 @@ and in the cost of the runs are listed in the following table.
        degrees
      - Double injection; MIM across the upper divider resistor; symmetric
        VBP amplifier
-     - Built; shift and VBN loops unregulated at ff, 1.62 V, 85 C
-       (amplifier_range)
+     - Built
    * - 27
      - At tt, mismatch samples at code 16 spanned 205 to 471 MHz, past codes 0
        and 31; the ring stops at ss, R and C low, 1.62 V, 0 C, code 31,
@@ -369,3 +368,9 @@ and in the cost of the runs are listed in the following table.
      - Datasheet start-up plot; no row (failure note on the pulse on I
        before the ring starts)
      - Open
+   * - 29
+     - Trim rows ran ff only at 1.98 V; at 1.62 V, 85 C the frequency fell
+       above VTUNE = 1.0 V
+     - Rows \*_fast_low_supply; failure note on the tuning range at ff,
+       1.62 V and 85 C
+     - Built

@@ -87,16 +87,18 @@ draw::strip gate_switch_p_c p 420 150 VDD {CG4 VGR} {TB4} none
 # ------------------------------------------------------------------ amplifiers
 # Each input pair shares its tail node between its two devices, with the tail
 # source beside. Every tail, the ISP diode and the shift sources copy ISP.
-foreach {amp ina inb out} {
-    ref   NBS   VCTRL VGR
-    shift VCTRL DRS   ISN
-    tail  RNS   VCTRL VBN
+# The shift and VBN loops' pairs are longer and the shift loop's mirror is
+# larger, as in the schematic.
+foreach {amp ina inb out pair_w pair_l mirror_w mirror_l} {
+    ref   NBS   VCTRL VGR 16000 350 1000  500
+    shift VCTRL DRS   ISN  8000 700 2000 1000
+    tail  RNS   VCTRL VBN  8000 700 1000  500
 } {
     set tail TAIL_[string toupper $amp]
     set da DA_[string toupper $amp]
-    draw::strip pair_$amp plvt 16000 350 VDD [list $da $tail $out] [list $ina $inb] none
+    draw::strip pair_$amp plvt $pair_w $pair_l VDD [list $da $tail $out] [list $ina $inb] none
     draw::strip tail_$amp p 8000 500 VDD [list VDD $tail] {ISP} none
-    draw::strip tail_mirror_$amp n 1000 500 VSS [list $da VSS $out] [list $da $da] none
+    draw::strip tail_mirror_$amp n $mirror_w $mirror_l VSS [list $da VSS $out] [list $da $da] none
 }
 
 # symmetric amplifier of the VBP loop
@@ -140,7 +142,7 @@ draw::strip replica_slices p 420 840 VDD $diffusions $gates none
 
 # ------------------------------------------------------------------ NMOS
 draw::strip replica_input n 4500 720 VSS {RT RN RT} {VDD VDD} none
-draw::strip replica_tail n 10000 1000 VSS {VSS RT VSS} {VBN VBN} none
+draw::strip replica_tail n 10000 1000 VSS {VSS RT VSS RT VSS} {VBN VBN VBN VBN} none
 draw::strip shift_sink_a n 4000 1000 VSS {GLR VSS GDR} {ISN ISN} none
 draw::strip shift_sink_b n 4000 1000 VSS {GRN VSS GRH} {ISN ISN} none
 draw::strip follower n 40000 1000 VSS {VDD NF} {NA} none

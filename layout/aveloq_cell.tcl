@@ -52,7 +52,8 @@ draw::resistor shift 350 100000 {{OUTP GP} {OUTN GN}}
 draw::strip pair n 4500 720 VSS \
     {TAIL OUTN TAIL OUTP TAIL OUTP TAIL OUTN TAIL} \
     {INP  INP  INN  INN  INN  INN  INP  INP}
-draw::strip tail n 10000 1000 VSS {VSS TAIL VSS TAIL VSS} {VBNF VBNF VBNF VBNF}
+draw::strip tail n 10000 1000 VSS {VSS TAIL VSS TAIL VSS TAIL VSS TAIL VSS} \
+    {VBNF VBNF VBNF VBNF VBNF VBNF VBNF VBNF}
 
 # well taps beside the tuning loads, the middle of the load region, and
 # substrate taps beside the tail, both too far from the rings for latch-up

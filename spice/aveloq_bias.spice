@@ -61,8 +61,7 @@ xsu_k   ISP   REL   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * a share of VGS(MF) below NA, and its own current also flows in R1, so the
 * base current is (VTUNE - V_OFF) / R1 with V_OFF = VGS(MF) (RA + R1) /
 * (RA + RB), about 0.35 V. A share of a gate voltage does not follow VDD.
-* 18 kohm, 36 uA at VTUNE = 1.0 V; sized on the extracted core, which puts
-* 403.5 MHz between codes 15 and 16 at tt
+* 18 kohm, 36 uA at VTUNE = 1.0 V
 xr1     VDD   NA    VSS  sky130_fd_pr__res_high_po w=1 l=55
 xmf     VDD   NA    NF    VSS  sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmfs    NF    VGR   VSS   VSS  sky130_fd_pr__nfet_01v8 w=3.42 l=2
@@ -294,7 +293,7 @@ xshd    VDD VSS DR GDR ISN ISP aveloq_shift_dc
 * Replica half-cell at half a ring side
 * ==============================================================================
 * input on and cross-coupled device off, as one side of a cell in its low
-* state, with two of each four fingers
+* state, with half the fingers of each device
 xrin1   RN    VDD   RT    VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
 xrin2   RN    VDD   RT    VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
@@ -302,6 +301,10 @@ xrin2   RN    VDD   RT    VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
 xrtail1 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrtail2 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrtail3 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrtail4 RT    VBN   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrd1    RN    GRN   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 + ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -354,7 +357,7 @@ xrs4_16 RN    GT4   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.84 ad=0.1218 a
 * Loop amplifiers
 * ==============================================================================
 * shift loop: DR above VCTRL means the diode is too strong, so ISN falls
-xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp
+xashift VDD VSS VCTRL DRS ISP ISN aveloq_amp_shift
 * VBP loop: LR above VCTRL means the load is too strong, so less current
 * flows in the VBP diode and VBP rises
 xaload  VDD VSS VCTRL LRS ISP VGP aveloq_ota
@@ -367,7 +370,7 @@ xpbp1   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 xpbp2   VBP   VBP   VDD   VDD  sky130_fd_pr__pfet_01v8 w=1.43 l=0.15
 + ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 * VBN loop: RN above VCTRL means the tail carries too little
-xatail  VDD VSS RNS VCTRL ISP VBN aveloq_amp
+xatail  VDD VSS RNS VCTRL ISP VBN aveloq_amp_tail
 
 * ------------------------------------------------------------------ loop capacitors
 * dominant poles; VBP's own pole sits on the ring's tuning gates

@@ -9,16 +9,18 @@
 * ------------------------------------------------------------------------------
 * VBN passes through a transmission gate, so that one of the two devices
 * conducts at every corner and supply whatever level VBN sits at.
-* The bias generator holds VBN near 0.79 V at tt, where one unit carries only
-* 6 uA. The tail therefore takes four units. With two, the conversion nodes
-* were too slow against their own mismatch, and some samples stopped toggling.
+* The bias generator holds VBN near 0.71 V at tt and VTUNE 1.0 V, where one
+* 2/0.5 unit carries only 4.7 uA. The tail therefore takes four units. With
+* two, the conversion nodes were too slow against their own mismatch, and
+* some samples stopped toggling. The four units have a fifth of the W/L of a
+* ring cell's tail, so the buffer's tail follows the ring's.
 XPASS_N   BIAS  EN    VBN   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XPASS_P   BIAS  ENB   VBN   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ no DC current, minimum
 XGROUND   BIAS  ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ only discharges gates
-XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
-XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
-XTAIL3    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
-XTAIL4    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, four give 24 uA at tt
+XTAIL1    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, four give 19 uA at tt
+XTAIL2    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, four give 19 uA at tt
+XTAIL3    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, four give 19 uA at tt
+XTAIL4    TAIL  BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, four give 19 uA at tt
 
 * ------------------------------------------------------------------------------
 * Input pair
@@ -38,10 +40,10 @@ XOFFN     LOADN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  
 * happens at the input crossing.
 XUPP      CONVP LOADP VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
 XUPN      CONVN LOADN VDD   VDD  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1:1 with the load
-XREFP1    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
-XREFP2    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
-XREFN1    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
-XREFN2    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58  $ VBN unit, two give half the tail
+XREFP1    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, two give half the tail
+XREFP2    CONVP BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, two give half the tail
+XREFN1    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, two give half the tail
+XREFN2    CONVN BIAS  VSS   VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58  $ VBN unit, two give half the tail
 XHOLDP    CONVP ENB   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 XHOLDN    CONVN EN    VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12  as=0.12  pd=1.42  ps=1.42  $ minimum, static when off
 

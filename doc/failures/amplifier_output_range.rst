@@ -103,3 +103,7 @@ node. A five-transistor amplifier on VCTRL cannot hold RN within a few mV at
 this corner without a larger tail node voltage, which the slow, cold end
 does not leave. The tail changes would also move the ring's node loads and
 its frequency centre, so none was kept.
+
+**Later.** The shift and VBN loops were mended with five-transistor
+amplifiers of their own and doubled ring tails (failure note on the tuning
+range at ff, 1.62 V and 85 C).
