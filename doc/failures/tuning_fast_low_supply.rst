@@ -1,17 +1,20 @@
 Tuning range lost at ff, 1.62 V and 85 C above VTUNE = 1.0 V
 ==============================================================
 
-**Seen.** At ff with R and C low, 1.62 V and 85 C, on the extracted core,
-the trim search of commit c62610c picked code 10, whose frequency is
-404.7 MHz at VTUNE = 1.0 V but only 353.2 MHz at 0.8 V and 389.8 MHz at
-1.2 V, against at least 408 MHz. The curve peaked near VTUNE = 1.0 V and
-fell above it, so the VCO gain turned negative there. The trim and tuning
-rows ran only at tt, at ss with 1.62 V and 0 C and at ff with 1.98 V and
-85 C, so no row saw it; the loop testbench, which did run there, judges
-stability only. The rows lo_trimmed_fast_low_supply,
+**Seen.** At ff with R and C low, 1.62 V and 85 C, on the extracted core
+of commit c62610c, the frequency at the trimmed code peaked near VTUNE =
+1.1 V and fell above it, so the VCO gain turned negative there. The trim
+and tuning rows ran only at tt, at ss with 1.62 V and 0 C and at ff with
+1.98 V and 85 C, so no row saw it; the loop testbench, which did run there,
+judges stability only. The rows lo_trimmed_fast_low_supply,
 tune_low_fast_low_supply and tune_high_fast_low_supply now run the trim
-testbench at ff, 1.62 V and 85 C; the run of the unchanged circuit is
-given under Result.
+testbench at ff, 1.62 V and 85 C. On the unchanged circuit (``signoff sim
+signoff/aveloq.toml trim --corner ff --at vdd=1.62 --at temp=85``, commit
+c62610c with the new rows) the search picked code 10, 404.46 MHz
+(+0.24 %), and the tuning points gave 353.15, 380.84, 404.46, 418.20 and
+389.14 MHz at VTUNE 0.8, 0.9, 1.0, 1.1 and 1.2 V. The testbench prints
+neither tune_lo_mhz nor tune_hi_mhz for a curve that falls, so both tuning
+rows failed there.
 
 **Cause.** VCTRL is lowest at this corner: 0.42 V at VTUNE = 1.2 V. The
 operating point of the schematic macro with its wire estimates (code 10,
@@ -107,5 +110,10 @@ study runs, and the start-up and loop testbenches where named.
   VTUNE 0.8 V the output buffer no longer resolved it, and at code 16 the
   frequency rose only 5 % from VTUNE 1.0 to 1.2 V, against 12 % before.
 
-**Result.** See the README's results table for the extracted core at every
-corner and at ff, 1.62 V, 85 C.
+**Result.** The trim testbench on the extracted core of the present circuit at
+ff, 1.62 V and 85 C (``signoff sim`` as above) picked code 2, 406.34 MHz
+(+0.70 %), and the tuning points gave 341.45, 375.60, 406.34, 431.49 and
+434.55 MHz at VTUNE 0.8, 0.9, 1.0, 1.1 and 1.2 V, so the three rows are
+met there. The curve still flattens above 1.1 V, and the search ends two
+codes above the bottom of the range. The README's results table gives every
+corner.

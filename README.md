@@ -61,7 +61,7 @@ and bias rows above, which simulate the extracted core with the schematic
 output buffers, are labelled schematic. The macro rows (duty, start-up,
 span, I/Q phase) and replica_pm_schematic are the schematic with wire
 estimates taken from the extraction. The I/Q phase row shows dashes because
-four of its 40 mismatch samples gave no value, and startup_tuning is missed
+eight of its 40 mismatch samples gave no value, and startup_tuning is missed
 at ss and VTUNE 0.8 V. Both stand in `signoff/pending` with the figures of
 that run.
 
@@ -132,10 +132,10 @@ time.
 | loop_schematic | 12 | up to 2.8 min | 28 min |
 | pushing (`make pushing`) | 3 | up to 5.6 min | 17 min |
 | `make test` | 1 | under 1 min | under 1 min |
-| `make layout lvs pex` | 1 | 0.8 min, then the benches | 0.8 min, then the benches |
 
-Outside CI, a trim run on the extracted core took 46 CPU-minutes at tt
-alone on the machine (commit dda9b0e), `signoff run signoff/aveloq_core.toml`
+Outside CI, `make layout lvs` took 0.7 CPU-minutes from an empty
+`build/layout` (commit 97af0ba), a trim run on the extracted core took 46
+CPU-minutes at tt alone on the machine (commit dda9b0e), `signoff run signoff/aveloq_core.toml`
 7.3 CPU-minutes in 2.7 minutes (commit e325d29), `make sweep` 184
 CPU-minutes (commit 9e9cdcc) and `make crossings` 37.5 CPU-minutes (commit
 0be18ba).
