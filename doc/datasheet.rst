@@ -76,8 +76,7 @@ amplifiers. Those of the shift and VBN loops have 8/0.7 input pairs, whose
 higher threshold lifts their tail node by 0.17 V over the reference
 amplifier's 16/0.35 pair, so both input devices stay saturated with VCTRL at
 0.42 V (ff, 1.62 V, 85 C, VTUNE 1.2 V). The shift amplifier's mirror copies
-a shift sink, so its diode node follows ISN and the loop's offset does not
-move with VDD. The VBP loop uses a symmetric amplifier, whose output reaches
+a shift sink, so its diode node follows ISN. The VBP loop uses a symmetric amplifier, whose output reaches
 within a saturation voltage of VDD, because VGP must rise to 0.81 V there. The reference loop holds
 VCTRL on a divider node and sets I1 = (VTUNE - V_OFF) / R1 in an 18 kohm
 res_high_po, with V_OFF, about 0.35 V, a fixed share of an NMOS gate
@@ -192,3 +191,6 @@ ff, 1.62 V and 85 C the frequency rises 6 to 9 % from VTUNE 1.0 to 1.2 V,
 against 14 to 20 % from 0.8 to 1.0 V (study runs in the failure note on the
 tuning range at ff, 1.62 V and 85 C). The trimmed figures on the extracted
 core are in the README's results table.
+
+Supply pushing at ff is -1.10 % on the extracted core (pushing testbench,
+``signoff sim``), outside the 1 % stretch goal though within the 3 % row.

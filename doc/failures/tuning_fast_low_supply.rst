@@ -47,8 +47,8 @@ Shift amplifier DA          697.7     its amplifier's tail 747.1
   low-threshold device has a higher threshold, which lifts the tail node by
   0.17 V.
 - The shift amplifier's mirror is 2/1, the W/L of a shift sink at the ratio
-  of their currents and of its length, so DA follows ISN at every corner and
-  the loop has no offset that moves with VDD.
+  of their currents and of its length, so DA follows ISN at the corners
+  run.
 - The ring and replica tails have twice the fingers (eight and four of
   10/1), so VBN needs 0.06 V less.
 - The buffers' VBN units are 2/0.5 in place of 1/0.5, so their current
