@@ -54,10 +54,9 @@ xinb    OUT   INB   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * 2/1, the W/L of a shift sink (4/1) at the ratio of their currents, and
-* of its length: DA then sits within 0.06 V of ISN at the corners, supplies
-* and VTUNEs run, so the mirror's drain voltages stay close. The 1/0.5 diode
-* of aveloq_amp sat at 0.70 V at ff, 1.62 V, 85 C and VTUNE 1.2 V, above ISN
-* (0.62 V).
+* of its length: DA sits within 0.06 V of ISN at the corners, supplies and
+* VTUNEs run, so the mirror's drain voltages stay close, and 0.26 V below
+* the tail node at ff, 1.62 V, 85 C and VTUNE 1.2 V.
 xmira   DA    DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmirb   OUT   DA    VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -78,8 +77,7 @@ xtail   TAIL  BIAS  VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.5
 
 * low-threshold PMOS, 8/0.7, as in aveloq_amp_shift: VBN rises to 0.75 V
 * at ff, 1.62 V, 85 C, VTUNE 1.2 V and code 31, and the tail node sits
-* 0.18 V above it there; aveloq_amp's pair, with the ring's tails at half
-* their present width, left 0.03 V at code 10
+* 0.18 V above it there
 xina    DA    INA   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinb    OUT   INB   TAIL  VDD  sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7

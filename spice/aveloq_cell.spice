@@ -33,9 +33,9 @@ xinn4   OUTP  INN   TAIL  VSS  sky130_fd_pr__nfet_01v8 w=4.5 l=0.72
 + ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * ------------------------------------------------------------------ tail
-* eight 10/1 fingers, long to match: where VCTRL is lowest (ff, 1.62 V,
-* 85 C, VTUNE 1.2 V, low level 0.42 V) four fingers needed VBN within 28 mV
-* of the VBN amplifier's tail node, and eight need 0.06 V less
+* eight 10/1 fingers, long to match, and wide enough that VBN stays 0.18 V
+* below the VBN amplifier's tail node where VCTRL is lowest (ff, 1.62 V,
+* 85 C, VTUNE 1.2 V, code 31, low level 0.42 V)
 xtail1  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtail2  TAIL  VBNF   VSS   VSS  sky130_fd_pr__nfet_01v8 w=10 l=1
