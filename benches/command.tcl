@@ -40,11 +40,18 @@ proc measured {text name} {
     return $value
 }
 
-proc common {} {
-    global header netlist root
+# The run's cells and the product hierarchy in one file, with parallel
+# transistors merged (scripts/reduce.tcl), ahead of the kit drivers and loads.
+# Files given first take precedence, because the first definition of a
+# subcircuit wins.
+source [file join [file dirname [file normalize [info script]]] .. scripts reduce.tcl]
+
+proc common {args} {
+    global header netlist root folder
+    write_file [file join $folder reduced.spice] [reduce::netlist [list \
+        {*}$args $netlist [file join $root spice aveloq.spice]]]
     return [join [list \
         ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$root/spice/aveloq.spice\"" \
+        ".include \"$folder/reduced.spice\"" \
         ".include \"$root/benches/fixture.spice\""] \n]
 }

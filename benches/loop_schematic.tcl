@@ -29,8 +29,7 @@ if {[llength [lsearch -all -regexp $body {\maveloq_core_wire$}]] != 1} {
 
 simulate loop [join [list \
     "Aveloq bias loops on the schematic core with its wire estimates" \
-    [common] \
-    ".include \"$root/spice/aveloq_core_wire.spice\"" \
+    [common [file join $root spice aveloq_core_wire.spice]] \
     {*}$body] \n]
 
 # ------------------------------------------------------------------ figures

@@ -47,9 +47,7 @@ write_file [file join $folder aveloq_wire.spice] $macro
 proc fixture {enable} {
     global root folder
     return [join [list \
-        ".include \"$root/spice/aveloq_core_wire.spice\"" \
-        ".include \"$folder/aveloq_wire.spice\"" \
-        [common] \
+        [common [file join $root spice aveloq_core_wire.spice] [file join $folder aveloq_wire.spice]] \
         "vdd     vdd    0 {vdd}" \
         "xvctrl  vdd 0 vctrl vctrl_filter" \
         $enable \

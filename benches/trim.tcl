@@ -65,6 +65,7 @@ foreach vtune $points {
 # which more than doubles the time points of the ring; xtrtol puts back 7.
 # Against a reference at 10 ps, trtol 1 and reltol 1e-4 (tt, code 16, fixed
 # code), a 1 ns cap ran 0.48 % slow, 62.5 ps 0.13 % and 50 ps 0.08 % slow.
+# A 125 ps cap saved a fifth of the CPU and ran 0.30 % slower than 62.5 ps.
 # Device bypass saves 40 % of the CPU but is not used: it strayed by up to
 # 0.3 % here, and left the macro testbench at 247 instead of 425 MHz.
 # KLU saves a quarter of the matrix time. Its first operating-point attempts

@@ -131,7 +131,7 @@ trim            Search on transistors with the RTL in d_cosim behind kit
                 cells, the frequency of the chosen code over its last count
                 window, then that code at VTUNE 1.1, 1.2, 0.9 and 0.8 V
 macro           From the operating point: I/Q phase error, duty and frequency
-                over 150 to 250 ns with a settle check; then start-up from EN
+                over 200 to 300 ns with a settle check; then start-up from EN
                 over 1.2 us
 pushing         VDD stepped from 1.62 to 1.98 V at VTUNE 1.0 V and the
                 corner's code, from the operating point
@@ -145,6 +145,17 @@ loop_schematic  The loop testbench on the schematic core with its wire
 bias            Supply, EN and VTUNE ramped from zero in 100 ns, settling of
                 every replica node to VCTRL
 ==============  ===========================================================
+
+Every testbench simulates transistors of the kit that share all four nets,
+model, size and diffusion as one instance with m and mult set to their
+count, and writes the slice unit out in place so that its copies merge
+(``scripts/reduce.tcl``). The extracted core falls from 645 to 218 MOSFET
+instances and the schematic core from 374 to 175, and a run takes a quarter
+to a half of its former CPU time. Without mismatch the merge is exact: the
+macro testbench's frequency, phase and duty at tt agree to every printed
+digit. With mismatch, mult gives a merged device the kit's spread for that
+many devices in parallel, which is the spread of their mean to first order,
+so the samples draw other values than before.
 
 Frequency, duty, phase, start-up and settling are measured by the Tcl
 library ``scripts/measure.tcl``, described in ``doc/measurement.txt``, whose
