@@ -16,13 +16,11 @@ alike, and the trim search sets that code per die at VTUNE = 1.0 V.
 
 This is the third attempt at the frequency spread, on transistors. The
 measured figures are in the results table of the README, which names the
-sign-off run that made them. Every figure there comes from schematics with
-junction areas and estimated wire capacitance. The core (bias generator,
-ring and drivers) is drawn, DRC and LVS clean and extracted, and the trim,
-pushing, loop and bias testbenches now simulate its extraction, while the
-macro testbench and loop_schematic keep the schematic with the estimates.
-The first figures on the extracted core are in the layout description,
-section 7.4.
+sign-off run that made them. The core (bias generator, ring and drivers) is
+drawn, DRC and LVS clean and extracted, and the trim, pushing, loop and
+bias testbenches simulate its extraction, while the macro testbench and
+loop_schematic keep the schematic with junction areas and estimated wire
+capacitance. The output buffers are schematics in every testbench.
 
 2. Ports
 ========
@@ -146,12 +144,13 @@ bias            Supply, EN and VTUNE ramped from zero in 100 ns, settling of
                 every replica node to VCTRL
 ==============  ===========================================================
 
-Every testbench simulates transistors of the kit that share all four nets,
-model, size and diffusion as one instance with m and mult set to their
-count, and writes the slice unit out in place so that its copies merge
-(``scripts/reduce.tcl``). The extracted core falls from 645 to 218 MOSFET
-instances and the schematic core from 374 to 175, and a run takes a quarter
-to a half of its former CPU time. Without mismatch the merge is exact: the
+Every testbench of ``signoff/aveloq.toml`` simulates transistors of the
+kit that share all four nets, model, size and diffusion as one instance
+with m and mult set to their count, and writes the slice unit out in place
+so that its copies merge (``scripts/reduce.tcl``). The extracted core falls
+from 616 to 189 MOSFET instances and the schematic core from 374 to 175,
+and a run takes a quarter to about half of its former CPU time (failure
+note on the sign-off time). Without mismatch the merge is exact, and the
 macro testbench's frequency, phase and duty at tt agree to every printed
 digit. With mismatch, mult gives a merged device the kit's spread for that
 many devices in parallel, which is the spread of their mean to first order,
@@ -165,7 +164,7 @@ tests run with ``make test``.
 =========
 
 The two plots below are generated files. ``scripts/plot_curves.py`` made
-them from the sign-off run of commit 7ea0b91, whose figures are the README's
+them from the sign-off run of commit 138b413, whose figures are the README's
 results table. The start-up plot comes from the macro testbench on the
 schematic with its wire estimates, and the tuning plot from the trim
 testbench on the extracted core.

@@ -328,8 +328,9 @@ and in the cost of the runs are listed in the following table.
      - Built
    * - 22
      - A trim run costs about 46 CPU-minutes, against 15
-     - Start-up runs only where a row judges them; the analysis of the trim
-       run is in the pending list (trim_cpu)
+     - Start-up runs only where a row judges them; parallel transistors
+       merged (row 30); the analysis of the trim run is in the pending list
+       (trim_cpu)
      - Open
    * - 23
      - A shifted contact in the drawn core
@@ -373,4 +374,10 @@ and in the cost of the runs are listed in the following table.
        above VTUNE = 1.0 V
      - Rows \*_fast_low_supply; failure note on the tuning range at ff,
        1.62 V and 85 C
+     - Built
+   * - 30
+     - CI stopped at its 7200 s limit on 2 cores, because the sign-off
+       simulated over 540 CPU-minutes
+     - Exactly parallel transistors merged in every testbench (failure note
+       on the sign-off time)
      - Built
