@@ -40,6 +40,20 @@ proc measured {text name} {
     return $value
 }
 
+# A plain deck's title and body, without its includes and parameter
+# defaults, for which the run's header and common includes stand in
+proc deck_parts {path} {
+    set text [read [set channel [open $path]]][close $channel]
+    set lines [split $text \n]
+    set body {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp -nocase {^\s*\.(include|param)\M} $line]} {
+            lappend body $line
+        }
+    }
+    return [list [lindex $lines 0] $body]
+}
+
 # The run's cells and the product hierarchy in one file, with parallel
 # transistors merged (scripts/reduce.tcl), ahead of the kit drivers and loads.
 # Files given first take precedence, because the first definition of a

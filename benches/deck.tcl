@@ -15,14 +15,7 @@ set netlist $::env(SIGNOFF_NETLIST)
 
 source [file join [file dirname [file normalize [info script]]] command.tcl]
 
-set text [read [set channel [open [file join $root $deck]]]][close $channel]
-set lines [split $text \n]
-set body {}
-foreach line [lrange $lines 1 end] {
-    if {![regexp -nocase {^\s*\.(include|param)\M} $line]} {
-        lappend body $line
-    }
-}
-simulate [file rootname [file tail $deck]] [join [list [lindex $lines 0] [common] {*}$body] \n]
+lassign [deck_parts [file join $root $deck]] title body
+simulate [file rootname [file tail $deck]] [join [list $title [common] {*}$body] \n]
 
 source [file join $root $post]

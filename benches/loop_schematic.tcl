@@ -13,14 +13,9 @@ source [file join [file dirname [file normalize [info script]]] command.tcl]
 
 # ------------------------------------------------------------------ deck
 # The loop testbench as it stands, with its core taken with the wire
-# estimates. Its includes and parameter defaults are dropped, since the
-# header and the common includes take their place.
-set text [read [set channel [open [file join $root benches loop.sp]]]][close $channel]
+# estimates
 set body {}
-foreach line [lrange [split $text \n] 1 end] {
-    if {[regexp -nocase {^\s*\.(include|param)\M} $line]} {
-        continue
-    }
+foreach line [lindex [deck_parts [file join $root benches loop.sp]] 1] {
     lappend body [regsub {\maveloq_core\s*$} $line aveloq_core_wire]
 }
 if {[llength [lsearch -all -regexp $body {\maveloq_core_wire$}]] != 1} {

@@ -44,10 +44,12 @@ if {[regsub -all -line {(\s)aveloq_core$} $macro {\1aveloq_core_wire} macro] != 
 regsub -all -line {^\.include\s.*$} $macro {} macro
 write_file [file join $folder aveloq_wire.spice] $macro
 
+set includes [common [file join $root spice aveloq_core_wire.spice] [file join $folder aveloq_wire.spice]]
+
 proc fixture {enable} {
-    global root folder
+    global includes
     return [join [list \
-        [common [file join $root spice aveloq_core_wire.spice] [file join $folder aveloq_wire.spice]] \
+        $includes \
         "vdd     vdd    0 {vdd}" \
         "xvctrl  vdd 0 vctrl vctrl_filter" \
         $enable \

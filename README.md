@@ -63,8 +63,10 @@ The From column is the sign-off command's label. It calls a run
 and bias rows above, which simulate the extracted core with the schematic
 output buffers, are labelled schematic. The macro rows (duty, start-up,
 span, I/Q phase) and replica_pm_schematic are the schematic with wire
-estimates taken from the extraction. The rows *_fast_low_supply run
-only at ff with 1.62 V and 85 C. The I/Q phase row shows dashes because
+estimates taken from the extraction. No row comes from the Verilog-A
+model, which is not built yet, so model_agreement and the logic rows show
+dashes. The trim rows *_fast_low_supply run only at ff with 1.62 V and
+85 C. The I/Q phase row shows dashes because
 nine of its 40 mismatch samples gave no value, and startup_tuning is missed
 at ss and VTUNE 0.8 V. Both stand in `signoff/pending` with the figures of
 that run.
