@@ -381,3 +381,9 @@ and in the cost of the runs are listed in the following table.
      - Exactly parallel transistors merged in every testbench (failure note
        on the sign-off time)
      - Built
+   * - 31
+     - The README and datasheet said that the fast corners trim, but at ff
+       with R and C low and 0 C code 0 already runs above 403.5 MHz at both
+       supplies
+     - Pending row sweep_span_corners
+     - Open
