@@ -197,12 +197,12 @@ The trim range sits high. On the schematic with its wire estimates, code
 16 gives 442.5 MHz at tt and VTUNE = 1.0 V, and code 0 gives 385.5 MHz at
 ff, 1.98 V, 85 C and 385.8 MHz at ff, 1.62 V, 85 C, so at ff and 85 C the
 search ends within the first codes. At ff with R and C low and 0 C, code 0
-already runs above 403.5 MHz, so no code trims there at either supply
-(pending row sweep_span_corners). At ff, 1.62 V and 85 C the frequency
-rises 6 to 9 % from VTUNE 1.0 to 1.2 V, against 14 to 20 % from 0.8 to
-1.0 V (study runs in the failure note on the tuning range at ff, 1.62 V and
-85 C). The trimmed figures on the extracted core are in the README's
-results table.
+already runs more than 2 % above 403.5 MHz, so no code trims there at
+either supply (pending row sweep_span_corners). At ff, 1.62 V and 85 C the
+frequency rises 6 to 9 % from VTUNE 1.0 to 1.2 V, against 14 to 20 % from
+0.8 to 1.0 V (study runs in the failure note on the tuning range at ff,
+1.62 V and 85 C). The trimmed figures on the extracted core are in the
+README's results table.
 
 Supply pushing at ff is -1.10 % on the extracted core (pushing testbench,
 ``signoff sim``), outside the 1 % stretch goal though within the 3 % row.

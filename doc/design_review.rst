@@ -383,7 +383,7 @@ and in the cost of the runs are listed in the following table.
      - Built
    * - 31
      - The README and datasheet said that the fast corners trim, but at ff
-       with R and C low and 0 C code 0 already runs above 403.5 MHz at both
-       supplies
+       with R and C low and 0 C code 0 already runs more than 2 % above
+       403.5 MHz at both supplies
      - Pending row sweep_span_corners
      - Open

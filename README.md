@@ -3,10 +3,11 @@
 Aveloq is a quadrature ring VCO hard macro on SKY130 at 1.8 V. It gives the
 403.5 MHz I/Q local oscillator of a 402 to 405 MHz MICS transceiver. A 5-bit
 code trims the die to the LO frequency at each corner but fast silicon
-with low R and C at 0 C, where code 0 already runs above the LO frequency;
-with mismatch some dies also fall outside the trim range (datasheet,
-section 7). A replica-bias generator holds the ring's swing at VTUNE =
-VDD - VCTRL, and the trim search runs in SystemVerilog beside the macro.
+with low R and C at 0 C, where code 0 already runs more than 2 % above the
+LO frequency; with mismatch some dies also fall outside the trim range
+(datasheet, section 7). A replica-bias generator holds the ring's swing at
+VTUNE = VDD - VCTRL, and the trim search runs in SystemVerilog beside the
+macro.
 
 ```
             VCTRL (loop-filter RC to VDD)                    EN
